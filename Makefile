@@ -1,0 +1,74 @@
+# tatsensecal
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/tatsensecal.toml
+
+RTL := rtl/reset_sync.sv rtl/clock_gate.sv rtl/trim_search.sv rtl/cal_sequencer.sv rtl/tatsensecal_logic.sv
+COSIM := build/rtl/tatsensecal_cosim.vvp
+LOGIC_TEST := build/rtl/reset_release_tb.vvp
+
+GENERATED := circuit/array.spice circuit/array.ic circuit/sram_core.spice benches/array_save.spice \
+	benches/function_stimulus.spice benches/read_stimulus.spice benches/standby_stimulus.spice
+
+.PHONY: all build generated typical test test-own test-python test-logic signoff clean
+
+all: build typical
+
+build: $(COSIM) generated
+
+# logic for d_cosim, compiled from source
+$(COSIM): rtl/tatsensecal_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s tatsensecal_cosim -o $@ $^
+
+# netlists and stimulus that scripts write; committed, and rebuilt here to catch stale copies
+generated: $(GENERATED)
+
+circuit/array.spice circuit/array.ic benches/array_save.spice &: tools/make_array.py
+	$(PYTHON) tools/make_array.py --netlist circuit/array.spice --ic circuit/array.ic --save benches/array_save.spice
+
+circuit/sram_core.spice: tools/make_core.py
+	$(PYTHON) tools/make_core.py $@
+
+benches/function_stimulus.spice: tools/make_stimulus.py benches/patterns.py
+	$(PYTHON) tools/make_stimulus.py function $@
+
+benches/read_stimulus.spice: tools/make_stimulus.py benches/patterns.py
+	$(PYTHON) tools/make_stimulus.py read $@
+
+benches/standby_stimulus.spice: tools/make_stimulus.py benches/patterns.py
+	$(PYTHON) tools/make_stimulus.py standby $@
+
+# run the macro at the typical corner and print its figures
+typical: build
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(SIGNOFF) sim $(CONFIG) read --corner tt
+
+test: build test-own signoff
+
+test-own: test-python test-logic
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+$(LOGIC_TEST): tests/logic/reset_release_tb.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s reset_release_tb -o $@ $^
+
+test-logic: $(LOGIC_TEST)
+	vvp -n $(LOGIC_TEST) | tee build/rtl/reset_release.log
+	grep -q "^LOGIC TEST PASS" build/rtl/reset_release.log
+
+# signoff run, whole, on every configuration; each must end in PASS or OPEN
+signoff: build
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "pending items:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+"""Access sequences of the whole-macro benches"""
+from dataclasses import dataclass
+
+PERIOD_NS = 10.0
+EDGE_NS = 0.1
+WORDS = 64
+BITS = 4
+COLUMNS_PER_BIT = 4
+
+# reset is released at this falling edge; calibration then takes 2 + 18 cycles
+RESET_RELEASE_CYCLE = 2
+FIRST_ACCESS_CYCLE = 24
+
+# the row that gets the inverse pattern in the function bench
+INVERSE_ROW = 5
+
+
+@dataclass(frozen=True)
+class Access:
+    cycle: int
+    operation: str      # "read" or "write"
+    address: int
+    data: int           # written data, or the data a read must return
+
+
+def rising_edge_ns(cycle):
+    """Time of the rising clock edge that starts a cycle."""
+    return PERIOD_NS / 2 + PERIOD_NS * cycle
+
+
+def word_row(address):
+    return address >> 2
+
+
+def word_column(address):
+    return address & 3
+
+
+def checkerboard_word(address):
+    """Every bit of a word sits in a column of the same parity, so the word is all ones or all zeros."""
+    return 0xF if (word_row(address) + word_column(address)) % 2 == 0 else 0x0
+
+
+def function_sequence():
+    """Checkerboard into all 64 words, read back, then the inverse written and read on one row."""
+    accesses = []
+    cycle = FIRST_ACCESS_CYCLE
+    for address in range(WORDS):
+        accesses.append(Access(cycle, "write", address, checkerboard_word(address)))
+        cycle += 1
+    for address in range(WORDS):
+        accesses.append(Access(cycle, "read", address, checkerboard_word(address)))
+        cycle += 1
+    row_words = [INVERSE_ROW * 4 + column for column in range(4)]
+    for address in row_words:
+        accesses.append(Access(cycle, "write", address, 0xF ^ checkerboard_word(address)))
+        cycle += 1
+    for address in row_words:
+        accesses.append(Access(cycle, "read", address, 0xF ^ checkerboard_word(address)))
+        cycle += 1
+    return accesses
+
+
+def read_sequence():
+    """Two writes of opposite data in one column on adjacent rows, then both read back."""
+    first, second = 0, 4          # row 0 and row 1, column 0
+    cycle = FIRST_ACCESS_CYCLE
+    return [
+        Access(cycle, "write", first, 0xF),
+        Access(cycle + 1, "write", second, 0x0),
+        Access(cycle + 2, "read", first, 0xF),
+        Access(cycle + 3, "read", second, 0x0),
+    ]
+
+
+def standby_sequence():
+    """One write, after which the clock stops low with CS low."""
+    return [Access(FIRST_ACCESS_CYCLE, "write", 0, 0xF)]
+
+
+# the standby bench idles this long after the clock stops, and averages the last half
+STANDBY_IDLE_NS = 200.0
+
+
+def last_cycle(accesses):
+    return max(access.cycle for access in accesses) + 1
+
+
+def expected_bits(accesses):
+    return sum(BITS for access in accesses if access.operation == "read")

@@ -1,0 +1,47 @@
+* tatsensecal read bench
+
+.include ../circuit/tatsensecal.spice
+.include ../circuit/sram_core.spice
+.include ../circuit/array.spice
+.include read_stimulus.spice
+.include array_save.spice
+.include ../circuit/array.ic
+.include latches.ic
+
+* supply
+vsupply VDD 0 {vdd}
+
+* macro
+xmacro CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY VDD 0 tatsensecal
+
+* outputs, each into a kit cell input and 5 fF of wire
+vload VLOAD 0 {vdd}
+xload_q0 Q0 0 0 VLOAD VLOAD q0_load sky130_fd_sc_hd__buf_1
+xload_q1 Q1 0 0 VLOAD VLOAD q1_load sky130_fd_sc_hd__buf_1
+xload_q2 Q2 0 0 VLOAD VLOAD q2_load sky130_fd_sc_hd__buf_1
+xload_q3 Q3 0 0 VLOAD VLOAD q3_load sky130_fd_sc_hd__buf_1
+xload_ready READY 0 0 VLOAD VLOAD ready_load sky130_fd_sc_hd__buf_1
+cwire_q0 Q0 0 5f
+cwire_q1 Q1 0 5f
+cwire_q2 Q2 0 5f
+cwire_q3 Q3 0 5f
+cwire_ready READY 0 5f
+
+* access signals, data lines and supply current
+.save v(vdd) i(vsupply) v(q0) v(q1) v(q2) v(q3) v(ready) v(xmacro.xcore.se) v(xmacro.xcore.rd_core)
+.save v(xmacro.xcore.out0) v(xmacro.xcore.out1) v(xmacro.xcore.out2) v(xmacro.xcore.out3)
+.save v(xmacro.xcore.dl0) v(xmacro.xcore.dl1) v(xmacro.xcore.dl2) v(xmacro.xcore.dl3)
+.save v(xmacro.xcore.dlb0) v(xmacro.xcore.dlb1) v(xmacro.xcore.dlb2) v(xmacro.xcore.dlb3)
+.save v(xmacro.xcore.sel0) v(xmacro.xcore.sel1) v(xmacro.xcore.sel2) v(xmacro.xcore.sel3)
+.save v(xmacro.xcore.wl0) v(xmacro.xcore.wl1) v(xmacro.xcore.wl2) v(xmacro.xcore.wl3)
+.save v(xmacro.xcore.wl4) v(xmacro.xcore.wl5) v(xmacro.xcore.wl6) v(xmacro.xcore.wl7)
+.save v(xmacro.xcore.wl8) v(xmacro.xcore.wl9) v(xmacro.xcore.wl10) v(xmacro.xcore.wl11)
+.save v(xmacro.xcore.wl12) v(xmacro.xcore.wl13) v(xmacro.xcore.wl14) v(xmacro.xcore.wl15)
+
+.control
+* run to the rising edge after the second read (stop_ns in the stimulus)
+tran 0.5n 290n
+write read.raw
+.endc
+
+.end

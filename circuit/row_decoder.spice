@@ -1,0 +1,226 @@
+* Row decoder and access timing
+
+* Minimum inverter
+.subckt decoder_inverter A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+.ends decoder_inverter
+
+* Delay element, a stacked inverter
+.subckt decoder_delay A Y VDD VSS
+xn1 Y A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ stack of two minimum devices, 136 to 187 ps an edge at ss_cold
+xn2 n A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xn1
+xp1 Y A p VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ hvt stack, so the delay follows the slower PMOS at the skewed corner
+xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xp1
+.ends decoder_delay
+
+* NAND2, input A nearest the output
+.subckt decoder_nand2 A B Y VDD VSS
+xna Y A n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ stack of two at twice the minimum
+xnb n B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xna
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one PMOS pulls up alone
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpa
+.ends decoder_nand2
+
+* NAND3, input A nearest the output
+.subckt decoder_nand3 A B C Y VDD VSS
+xna Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.2646 pd=3.1 ps=2.94 $ stack of three at three times the minimum
+xnb n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.2646 as=0.2646 pd=2.94 ps=2.94 $ as xna
+xnc n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.2646 as=0.3654 pd=2.94 ps=3.1 $ as xna
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one PMOS pulls up alone
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpa
+xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpa
+.ends decoder_nand3
+
+* Row gate and wordline driver, A is the gated predecode line
+.subckt decoder_row A B WL VDD VSS
+xna wlb A n VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.2646 pd=3.1 ps=2.94 $ drives the wordline driver's gate, about 13 fF
+xnb n B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.2646 as=0.3654 pd=2.94 ps=3.1 $ as xna
+xpa wlb A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches the stack
+xpb wlb B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as xpa
+xdrive_n WL wlb VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the PMOS, since the fall only ends the bitline swing
+xdrive_p WL wlb VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ raises 16 cells and 4 fF of wire in 310 ps (10 to 90%) at ss_cold, folded into the 3 um row pitch
+.ends decoder_row
+
+* Gate load of one row's cells for the replica wordline
+.subckt decoder_replica_cell WL VDD VSS
+xon VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the access device that conducts, its channel inverted
+xoff VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the access device on the high node, its channel off
+.ends decoder_replica_cell
+
+.subckt row_decoder RA0 RA1 RA2 RA3 CA0 CA1 EN WE CAL CLK WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SEL0 SEL1 SEL2 SEL3 SE WP PCB DPCB VDD VSS
+
+* Delay CLK past the logic's settling
+* The access clock rises 0.8 ns after CLK at ss_cold and 0.38 ns at ff_hot, at least 150 ps after
+* the last logic output (kit flip-flop and buf_2) has crossed vdd/2 at every corner.
+xclock_delay0 CLK clock_delay0 VDD VSS decoder_delay
+xclock_delay1 clock_delay0 clock_delay1 VDD VSS decoder_delay
+xclock_delay2 clock_delay1 clock_delay2 VDD VSS decoder_delay
+xclock_delay3 clock_delay2 clock_late VDD VSS decoder_delay
+
+* Access clock, falling with CLK
+xclock_gate CLK clock_late aclk_b VDD VSS decoder_nand2
+xaclk_n aclk aclk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four gates and 2 fF of wire
+xaclk_p aclk aclk_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+cw_aclk aclk VSS 2f
+
+* Complements of the inputs
+xinvert_ra0 RA0 ra0_b VDD VSS decoder_inverter
+xinvert_ra1 RA1 ra1_b VDD VSS decoder_inverter
+xinvert_ra2 RA2 ra2_b VDD VSS decoder_inverter
+xinvert_ra3 RA3 ra3_b VDD VSS decoder_inverter
+xinvert_ca0 CA0 ca0_b VDD VSS decoder_inverter
+xinvert_ca1 CA1 ca1_b VDD VSS decoder_inverter
+xinvert_en EN en_b VDD VSS decoder_inverter
+xinvert_cal CAL cal_b VDD VSS decoder_inverter
+
+* Modes: run for a read, write or calibration, no SE in a write
+xrun en_b cal_b run VDD VSS decoder_nand2
+xread_permit EN WE permit VDD VSS decoder_nand2
+
+* Wordline enable, ended by SE
+xwordline_enable_gate aclk EN se_b wordline_enable_b VDD VSS decoder_nand3
+xwordline_enable_n wordline_enable wordline_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four NAND3 inputs and 2 fF of wire
+xwordline_enable_p wordline_enable wordline_enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+cw_wordline_enable wordline_enable VSS 2f
+
+* Predecode RA1:RA0, gated by the wordline enable
+xpredecode_a0_gate wordline_enable ra1_b ra0_b predecode_a0_b VDD VSS decoder_nand3
+xpredecode_a1_gate wordline_enable ra1_b RA0 predecode_a1_b VDD VSS decoder_nand3
+xpredecode_a2_gate wordline_enable RA1 ra0_b predecode_a2_b VDD VSS decoder_nand3
+xpredecode_a3_gate wordline_enable RA1 RA0 predecode_a3_b VDD VSS decoder_nand3
+xpredecode_a0_n predecode_a0 predecode_a0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four row gates and 4.8 fF of wire along the rows
+xpredecode_a0_p predecode_a0 predecode_a0_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+xpredecode_a1_n predecode_a1 predecode_a1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
+xpredecode_a1_p predecode_a1 predecode_a1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+xpredecode_a2_n predecode_a2 predecode_a2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
+xpredecode_a2_p predecode_a2 predecode_a2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+xpredecode_a3_n predecode_a3 predecode_a3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
+xpredecode_a3_p predecode_a3 predecode_a3_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+cw_predecode_a0 predecode_a0 VSS 4.8f
+cw_predecode_a1 predecode_a1 VSS 4.8f
+cw_predecode_a2 predecode_a2 VSS 4.8f
+cw_predecode_a3 predecode_a3 VSS 4.8f
+
+* Predecode RA3:RA2, settled before the access clock
+xpredecode_b0_gate ra3_b ra2_b predecode_b0_b VDD VSS decoder_nand2
+xpredecode_b1_gate ra3_b RA2 predecode_b1_b VDD VSS decoder_nand2
+xpredecode_b2_gate RA3 ra2_b predecode_b2_b VDD VSS decoder_nand2
+xpredecode_b3_gate RA3 RA2 predecode_b3_b VDD VSS decoder_nand2
+xpredecode_b0_n predecode_b0 predecode_b0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
+xpredecode_b0_p predecode_b0 predecode_b0_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+xpredecode_b1_n predecode_b1 predecode_b1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
+xpredecode_b1_p predecode_b1 predecode_b1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+xpredecode_b2_n predecode_b2 predecode_b2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
+xpredecode_b2_p predecode_b2 predecode_b2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+xpredecode_b3_n predecode_b3 predecode_b3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
+xpredecode_b3_p predecode_b3 predecode_b3_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+cw_predecode_b0 predecode_b0 VSS 4.8f
+cw_predecode_b1 predecode_b1 VSS 4.8f
+cw_predecode_b2 predecode_b2 VSS 4.8f
+cw_predecode_b3 predecode_b3 VSS 4.8f
+
+* Rows, row = 4 x RA3:RA2 + RA1:RA0
+xrow0 predecode_a0 predecode_b0 WL0 VDD VSS decoder_row
+xrow1 predecode_a1 predecode_b0 WL1 VDD VSS decoder_row
+xrow2 predecode_a2 predecode_b0 WL2 VDD VSS decoder_row
+xrow3 predecode_a3 predecode_b0 WL3 VDD VSS decoder_row
+xrow4 predecode_a0 predecode_b1 WL4 VDD VSS decoder_row
+xrow5 predecode_a1 predecode_b1 WL5 VDD VSS decoder_row
+xrow6 predecode_a2 predecode_b1 WL6 VDD VSS decoder_row
+xrow7 predecode_a3 predecode_b1 WL7 VDD VSS decoder_row
+xrow8 predecode_a0 predecode_b2 WL8 VDD VSS decoder_row
+xrow9 predecode_a1 predecode_b2 WL9 VDD VSS decoder_row
+xrow10 predecode_a2 predecode_b2 WL10 VDD VSS decoder_row
+xrow11 predecode_a3 predecode_b2 WL11 VDD VSS decoder_row
+xrow12 predecode_a0 predecode_b3 WL12 VDD VSS decoder_row
+xrow13 predecode_a1 predecode_b3 WL13 VDD VSS decoder_row
+xrow14 predecode_a2 predecode_b3 WL14 VDD VSS decoder_row
+xrow15 predecode_a3 predecode_b3 WL15 VDD VSS decoder_row
+
+* Replica of the wordline path, enabled in every access
+* Dummy gates give each replica line the fanout of the line it copies.
+xreplica_enable_gate aclk run VDD replica_enable_b VDD VSS decoder_nand3
+xreplica_enable_n replica_enable replica_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xwordline_enable_n
+xreplica_enable_p replica_enable replica_enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xwordline_enable_p
+cw_replica_enable replica_enable VSS 2f
+xreplica_predecode_gate replica_enable VDD VDD replica_predecode_b VDD VSS decoder_nand3
+xreplica_predecode_load1 replica_enable VSS VSS replica_predecode_load1 VDD VSS decoder_nand3
+xreplica_predecode_load2 replica_enable VSS VSS replica_predecode_load2 VDD VSS decoder_nand3
+xreplica_predecode_load3 replica_enable VSS VSS replica_predecode_load3 VDD VSS decoder_nand3
+xreplica_predecode_n replica_predecode replica_predecode_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
+xreplica_predecode_p replica_predecode replica_predecode_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+cw_replica_predecode replica_predecode VSS 4.8f
+xreplica_row replica_predecode VDD replica_wordline VDD VSS decoder_row
+xreplica_row_load1 replica_predecode VSS replica_row_load1 VDD VSS decoder_row
+xreplica_row_load2 replica_predecode VSS replica_row_load2 VDD VSS decoder_row
+xreplica_row_load3 replica_predecode VSS replica_row_load3 VDD VSS decoder_row
+
+* Replica wordline, one row of cells and its wire
+xreplica_cell0 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell1 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell2 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell3 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell4 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell5 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell6 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell7 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell8 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell9 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell10 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell11 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell12 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell13 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell14 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell15 replica_wordline VDD VSS decoder_replica_cell
+cw_replica_wordline replica_wordline VSS 4f
+
+* Sense the replica wordline
+xreplica_sense replica_wordline replica_low VDD VSS decoder_inverter
+
+* SE timer
+* Three minimum inverters after the sense put SE 307 ps (ff_hot) to 596 ps (ss_cold) behind the
+* wordline, for a data-line split of 78 mV (ss_hot) to 214 mV (ss_cold). The gates slow about twice
+* as much as the cell current from ff_hot to ss_cold, so the split is largest at ss_cold.
+xtimer0 replica_low timer0 VDD VSS decoder_inverter
+xtimer1 timer0 timer1 VDD VSS decoder_inverter
+xtimer2 timer1 timer_done VDD VSS decoder_inverter
+
+* SE, held until the access clock falls
+xse_gate timer_done aclk permit se_b VDD VSS decoder_nand3
+xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers of about 14 fF each and 4 fF of wire
+xse_p SE se_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+
+* Access of a read or write
+xaccess_gate aclk EN access_b VDD VSS decoder_nand2
+xaccess_n access access_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives five gates and 2 fF of wire
+xaccess_p access access_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+cw_access access VSS 2f
+
+* Column selects
+xselect0_gate access ca1_b ca0_b select0_b VDD VSS decoder_nand3
+xselect1_gate access ca1_b CA0 select1_b VDD VSS decoder_nand3
+xselect2_gate access CA1 ca0_b select2_b VDD VSS decoder_nand3
+xselect3_gate access CA1 CA0 select3_b VDD VSS decoder_nand3
+xselect0_n SEL0 select0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four mux select inverters and 4 fF of wire, about 15 fF
+xselect0_p SEL0 select0_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+xselect1_n SEL1 select1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xselect0_n
+xselect1_p SEL1 select1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xselect0_p
+xselect2_n SEL2 select2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xselect0_n
+xselect2_p SEL2 select2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xselect0_p
+xselect3_n SEL3 select3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xselect0_n
+xselect3_p SEL3 select3_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xselect0_p
+
+* Write pulse, held until the access clock falls
+xwrite_gate access WE wp_b VDD VSS decoder_nand2
+xwp_n WP wp_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four write-driver enables and 4 fF of wire, about 35 fF
+xwp_p WP wp_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+
+* Precharge held off until the replica wordline has fallen
+xprecharge_keep aclk_b replica_low precharge_keep VDD VSS decoder_nand2
+xprecharge_gate precharge_keep EN pcb_b VDD VSS decoder_nand2
+xpcb_n PCB pcb_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns 16 precharge cells back on, about 60 fF
+xpcb_p PCB pcb_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ releases the precharge ahead of the wordline
+xdpcb_n DPCB pcb_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four data-line precharges and 4 fF of wire, about 18 fF
+xdpcb_p DPCB pcb_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+.ends row_decoder

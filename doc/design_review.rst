@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan of tatsensecal was reviewed before design by reading it against the
+specification and the kit's model files. A second reading of the plan added
+the cases S1 to S4. Each finding is listed with its failing case, its
+severity, the fix taken and the test or run that covers it. A run named here
+is a bench of ``signoff/tatsensecal.toml`` unless the table says otherwise,
+and "pending" means the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Read of row 1 right after row 0: the wordline is timed from CLK while
+       the address leaves the logic's flip-flops later, so the old row
+       discharges the bitlines first.
+     - serious
+     - The row decoder delays CLK into an access clock that rises after the
+       logic's outputs settle. The logic's outputs in ngspice are released by
+       a kit flip-flop clocked with them, so they lag CLK by its
+       clock-to-output at each corner.
+     - function (``wordlines_high_max``, ``selects_high_max``) at every
+       corner; decoder bench (``access_margin_ps``) at the five corners,
+       outside CI
+   * - R2
+     - Write, then read of the other row in the same column: a write driver
+       enabled by WE alone fights the precharge.
+     - serious
+     - The write pulse WP (write and access clock) enables the driver and
+       the NMOS pass gates. Wordline and WP fall before PCB.
+     - read bench (write then read of opposite data in one column) at tt,
+       ss_cold and ss_hot; standby bench entered right after a write. The
+       sf_hot run of the read bench is not made.
+   * - R3
+     - Trim step with the input gates at VDD and a switch as tail: Id/gm of
+       0.4 to 0.7 V makes one unit worth 11 to 17 mV.
+     - serious
+     - Current-limiting tail, input pair at gm/Id of 13.5 /V or more
+       (sense bench ``pair_gmid``), 25 fF integration nodes.
+     - offset bench ``step_mv`` at the five corners
+   * - R4
+     - An off trim unit floats and is pumped by its node.
+     - serious
+     - Every plate is tied in both states: an off unit's plate follows the
+       node through a PMOS, an on unit's plate sits at VSS. Codes change
+       only while SE is low, a cycle before two firings.
+     - The probe of the plates after calibration and idle cycles is not
+       built (pending).
+   * - R5
+     - The series least significant bit leaves a node that touches only
+       capacitors, so the operating point is singular.
+     - serious
+     - The switch sits between the two series units.
+     - every bench fails on a singular matrix or a transient operating
+       point (``benches/check_log.py``); offset bench at tt
+   * - R6
+     - Unwritten cells and output latches start at their trip points.
+     - serious
+     - ``circuit/array.ic`` sets every cell, ``benches/latches.ic`` every
+       amplifier latch. Benches fail on a storage node between 10% and 90%
+       of vdd at a window's start.
+     - function, read and standby benches at tt
+   * - R7
+     - RST_N released within the reset tree's skew of a CLK edge.
+     - serious
+     - Two-flop reset synchroniser; calibration starts from the synchronised
+       release.
+     - ``tests/logic/reset_release_tb.sv`` in Icarus, 41 release times
+       across one clock edge
+   * - R8
+     - Read SNM and writes ran at the wrong skewed corner.
+     - serious
+     - sf_hot is the skewed corner in CI. Writes at fs and SNM at sf cold are
+       crossing runs.
+     - snm bench, 50 samples at every corner with ``write_margin_mv``; fs at
+       1.62 V and -40 C run once outside CI (worst of 50 samples: read SNM
+       435 mV, write margin 492 mV, schematic). The function bench at the
+       fs crossings is not run (pending).
+   * - R9
+     - Read energy leaves out the logic, and 42 free-running flip-flops cost
+       about 2 pJ.
+     - serious
+     - Code and sequencer clocks are gated once READY rises.
+     - The synthesised logic is not yet in the read and standby benches, so
+       the logic's share of energy and leakage is pending.
+   * - R10
+     - Cell current of 60 to 150 uA swings the bitline past the window
+       before SE.
+     - serious
+     - Access device 0.42/2.0 (12 to 26 uA), replica timer.
+     - read bench prints ``dv_bl_mv`` and ``dv_dl_mv`` at tt, ss_cold and
+       ss_hot
+   * - R11
+     - After a write the precharge cannot restore a full-swing bitline in the
+       low phase at ss_cold.
+     - minor
+     - Precharge sized for a full-swing restore (1.3 ns at ss_cold).
+     - function bench ``bitline_shortfall_mv``; column bench ``restore_mv``
+   * - R12
+     - Q toggles during calibration and shows write data.
+     - minor
+     - The output latch loads only when RD is high; a separate decision
+       latch feeds the searches.
+     - read bench ``q_changes_before_reads``
+   * - R13
+     - Trim range compresses at full code and with low MIM.
+     - minor
+     - Range measured at ff_hot with the real log law.
+     - offset bench ``range_margin_mv`` at ff_hot
+   * - R14
+     - Near-minimum latch devices give 55 mV of Vt sigma.
+     - minor
+     - Double-tail latch whose latch devices are divided by the integration
+       gain; input pair 8/0.3.
+     - offset bench ``untrimmed_mv``, 20 samples at every corner
+   * - R15
+     - An offset beyond the trim range leaves a stale crossing.
+     - minor
+     - A missing crossing fails the run; the search spans the range plus
+       20 mV.
+     - ``tests/test_offset.py`` (crossing beyond the span must fail)
+   * - R16
+     - Read access at ss_cold with the code at full scale.
+     - minor
+     - Access budgeted at full code.
+     - The forced full-code read at ss_cold is not run (pending).
+   * - R17
+     - CI time.
+     - minor
+     - ``step_mv`` only in runs without samples.
+     - one timed CI run, recorded in the README
+   * - R18
+     - A trim fault in the netlist reaches only LVS once the amplifier is
+       drawn.
+     - minor
+     - The trim fault goes in the layout script and the model fault in the
+       timer.
+     - The planted faults are not built (pending).
+   * - S1
+     - With identical amplifiers, swapped TP/TN buses between amplifiers
+       pass the whole-macro runs.
+     - serious
+     - Run the function sequence with fixed, different offsets of both signs
+       on the four amplifiers at ss_cold.
+     - See ``signoff/pending`` for the state of this run.
+   * - S2
+     - The access clock is timed against the flip-flop's clock-to-output
+       only, not the routed clock tree and output wires.
+     - serious
+     - The flow script must compare the routed delay from CLK to every core
+       input with the access clock's simulated delay at the same corner, and
+       d_cosim must use that routed delay.
+     - The flow is not built (pending).
+   * - S3
+     - Writability is never checked with mismatch.
+     - serious
+     - ``write_margin_mv`` from the same 50 samples as the read SNM.
+     - row ``write_margin`` of ``signoff/tatsensecal.toml`` at every corner
+   * - S4
+     - The trim search cannot see the amplifier's decision if OUT loads only
+       in reads.
+     - serious
+     - A decision latch (DEC) with balanced loading loads at every firing and
+       holds until the next; it reaches the logic through a kit buffer.
+     - sense bench (DEC after every firing, RD high and low)

@@ -1,0 +1,117 @@
+# tatsensecal
+
+tatsensecal is a 256-bit 6T SRAM macro for SKY130 (sky130A), 16 rows by 16
+columns, organised as 64 words of 4 bits behind a 4:1 column mux. It works
+from 1.62 to 1.98 V and from -40 to 125 C. Each of its four sense amplifiers
+carries a binary-weighted MIM trim array on its integration nodes. At start-up
+the logic runs a successive-approximation search on every amplifier with the
+data lines equalized, so the residual offset falls to a few millivolts and a
+read needs only a small bitline differential. The wordline ends when the
+amplifiers fire, so the bitline swing stays small.
+
+```
+ CLK RST_N CS WE A[5:0] D[3:0]                    Q[3:0] READY
+        |                                            ^       ^
+ +------v--------------------------------------------+-------+---+
+ | logic (SystemVerilog): reset synchroniser, input registers,    |
+ | calibration sequencer, four trim searches, code decode,        |
+ | clocks of code and sequencer gated once READY is high          |
+ +--+-----+-----+---------+----------+-------------------+--------+
+    |EN   |WE   |CAL      |RA[3:0]   |CA[1:0], D[3:0]    |TP/TN x4    ^ DEC x4
+    v     v     v         v          v                   v            |
+ +----------------------+   +---------------------------------------+ |
+ | row_decoder          |   | array 16 x 16 bitcell                 | |
+ |  access clock delay  |   |  precharge + equalizer per column     | |
+ |  predecode 2+2, NAND |==>|                                       | |
+ |  wordline drivers    | WL+-------------------+-------------------+ |
+ |  se_timer (replica)  |                       | BL/BLB x16          |
+ |  write pulse         |                       v                     |
+ +----------+-----------+      +---------------------------------------+
+            | SE, WP, PCB      | column_mux x4 (4:1) + write driver    |
+            +----------------->+-------------------+-------------------+
+                                                   | DL/DLB x4
+                               +-------------------v-------------------+
+                               | sense_amp x4 (double-tail latch),     |--> Q[3:0]
+                               | trim_array x2 in each, OUT and DEC    |--> DEC[3:0]
+                               +---------------------------------------+
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | Clock. The low phase precharges, a rising edge starts an access |
+| RST_N | in | Reset, active low, synchronised inside. Its release starts calibration |
+| CS, WE | in | Access enable and write enable, registered at the rising edge |
+| A[5:0] | in | Word address: A[5:2] row, A[1:0] column |
+| D[3:0] | in | Write data |
+| Q[3:0] | out | Read data, changed only by a read and held until the next read |
+| READY | out | High once calibration has set all four codes, 20 cycles after the synchronised release of RST_N |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+A read or write before READY is ignored and Q stays unchanged.
+
+## Results
+
+Every figure below comes from the schematic, with junction areas and
+estimated wire loads. No block is drawn yet, so no figure comes from an
+extracted layout, and the read-path model is not built. The logic runs in
+ngspice as one Icarus co-simulation, which draws no current, so the read
+energy and standby leakage leave out the logic's own flip-flops and gates;
+they include the kit cells at the logic boundary (pin buffers, the reference
+flip-flop and the core's input buffers).
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Bit errors, typical | RESULT_FUNCTION_TT | 0 | function bench at tt |
+| Read access, wordline to Q | 1.44 ns at tt | 5 ns at the slow corners | read bench at tt |
+| Read energy | 4.15 pJ at tt, logic left out | 3 pJ | read bench at tt |
+| Bitline and data-line differential at SE | 195 mV and 141 mV at tt | | read bench at tt |
+| Read SNM, worst of 50 samples | 311 mV (sf_hot) to 414 mV (tt) | 80 mV | snm bench, 50 samples a corner |
+| Write margin, worst of 50 samples | 484 mV (ss_hot) to 593 mV (tt) | 200 mV (own row) | snm bench, 50 samples a corner |
+| Trim step, largest | 5.1 mV (ss_cold) to 7.9 mV (ff_hot) | 8 mV | offset bench, runs without samples |
+| Trim range left beyond the offset | 54 to 64 mV | 0 | offset bench, runs without samples |
+| Standby leakage, logic left out | RESULT_STANDBY | 200 nA | standby bench at tt |
+
+`signoff/pending` lists every row that is not met yet with its best figure,
+and every part that is not built.
+
+## Getting started
+
+The project needs these tools on the PATH: GNU make, Python 3 with NumPy and
+pytest, ngspice 45 with XSPICE and the Icarus co-simulation library
+(ivlng.so), Icarus Verilog (iverilog, vvp), the SKY130 kit under `$PDK_ROOT`,
+and `signoff`, the sign-off command that judges every figure against the
+specification's limits. Only a run whose last line is SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Build everything and run the macro at the typical corner:
+
+    make
+
+This compiles the logic for co-simulation, rewrites the generated netlists and
+stimulus, and runs the function and read benches at tt, printing their
+figures. Run the whole test:
+
+    make test
+
+This runs the unit tests of the Python measurements, the logic's reset test
+in Icarus, then `signoff run` on every configuration in `signoff/`, and prints
+the pending list. `.ci/run` installs what it uses and calls `make test`.
+
+Run one bench at one corner while you work:
+
+    signoff sim signoff/tatsensecal.toml read --corner ss_cold
+
+## Cost
+
+One function run at tt takes RESULT_FUNCTION_CPU of CPU time (one ngspice
+thread). The whole CI run took RESULT_CI_WALL of wall time on 8 cores.
+
+## Notes
+
+ngspice's Icarus shim keeps each port in one 32-bit word, so the logic's
+co-simulation wrapper has two output ports, which the netlist reads as one
+vector (see `doc/failures.rst`). The design review and its coverage are in
+`doc/design_review.rst`, and the conventions of the repository in
+`DEVELOPERS.md`.
