@@ -59,7 +59,7 @@ def word_cells(address):
 
 def initial_memory():
     """The .ic state: the inverse of the checkerboard."""
-    return {(row, column): (row + column + 1) % 2 for row in range(ROWS) for column in range(COLUMNS)}
+    return {(row, column): (row + column) % 2 for row in range(ROWS) for column in range(COLUMNS)}
 
 
 def window(cycle):
@@ -209,7 +209,7 @@ def measure(directory, vdd, accesses, planted=None):
         "bitline_shortfall_mv": bitline_shortfall_mv(slow, accesses, vdd),
         "ready_ns": crossing_ns(fast, "ready", vdd / 2),
     }
-    codes = [trim_code(fast, amplifier, vdd, stop - SETTLE_NS) for amplifier in range(patterns.BITS)]
+    codes = [trim_code(slow, amplifier, vdd, stop - SETTLE_NS) for amplifier in range(patterns.BITS)]
     for amplifier, code in enumerate(codes):
         figures[f"trim_code{amplifier}"] = code
     if planted:
@@ -217,26 +217,35 @@ def measure(directory, vdd, accesses, planted=None):
     return figures
 
 
-def main():
+def run_post(name, measure_run):
+    """Measure a run folder named by signoff and print its figures; any fault exits non-zero."""
     directory = os.environ.get("SIGNOFF_DIR", "")
     if not directory:
-        raise SystemExit("check_function: SIGNOFF_DIR is not set")
+        raise SystemExit(f"{name}: SIGNOFF_DIR is not set")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
-        raise SystemExit("check_function: SIGNOFF_VDD is not set")
-    planted = None
-    print(f"check_function: reading {directory}", file=sys.stderr)
+        raise SystemExit(f"{name}: SIGNOFF_VDD is not set")
+    print(f"{name}: reading {directory}", file=sys.stderr)
     try:
-        if len(sys.argv) > 2 and sys.argv[1] == "--planted":
-            planted = parse_planted(sys.argv[2])
-        elif len(sys.argv) > 1 and sys.argv[1].startswith("-"):
-            raise MeasureError(f"unknown option {sys.argv[1]}")
-        figures = measure(directory, vdd, patterns.function_sequence(), planted)
+        figures = measure_run(directory, vdd)
     except (MeasureError, RawError, OSError) as error:
-        raise SystemExit(f"check_function: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:g}")
+        raise SystemExit(f"{name}: {error}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:g}")
+
+
+def main():
+    planted = None
+    if len(sys.argv) > 2 and sys.argv[1] == "--planted":
+        try:
+            planted = parse_planted(sys.argv[2])
+        except MeasureError as error:
+            raise SystemExit(f"check_function: {error}")
+    elif len(sys.argv) > 1:
+        raise SystemExit(f"check_function: unknown arguments {sys.argv[1:]}")
+    run_post("check_function",
+             lambda directory, vdd: measure(directory, vdd, patterns.function_sequence(), planted))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import check_function as cf  # noqa: E402
 import check_log  # noqa: E402
 import patterns  # noqa: E402
-from rawfile import RawError, read_raw  # noqa: E402
+from rawfile import read_raw  # noqa: E402
 
 
 def crossings(time, values, threshold, start, stop):
@@ -121,20 +121,7 @@ def measure(directory, vdd, accesses):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not directory:
-        raise SystemExit("check_read: SIGNOFF_DIR is not set and no folder was given")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise SystemExit("check_read: SIGNOFF_VDD is not set")
-    print(f"check_read: reading {directory}", file=sys.stderr)
-    try:
-        figures = measure(directory, vdd, patterns.read_sequence())
-    except (cf.MeasureError, RawError, OSError) as error:
-        raise SystemExit(f"check_read: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:g}")
+    cf.run_post("check_read", lambda directory, vdd: measure(directory, vdd, patterns.read_sequence()))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import check_function as cf  # noqa: E402
 import check_log  # noqa: E402
 import patterns  # noqa: E402
-from rawfile import RawError, read_raw  # noqa: E402
+from rawfile import read_raw  # noqa: E402
 
 
 def idle_window_ns(accesses):
@@ -60,20 +60,7 @@ def measure(directory, vdd, accesses):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not directory:
-        raise SystemExit("check_standby: SIGNOFF_DIR is not set and no folder was given")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise SystemExit("check_standby: SIGNOFF_VDD is not set")
-    print(f"check_standby: reading {directory}", file=sys.stderr)
-    try:
-        figures = measure(directory, vdd, patterns.standby_sequence())
-    except (cf.MeasureError, RawError, OSError) as error:
-        raise SystemExit(f"check_standby: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:g}")
+    cf.run_post("check_standby", lambda directory, vdd: measure(directory, vdd, patterns.standby_sequence()))
 
 
 if __name__ == "__main__":

@@ -77,7 +77,7 @@ def ideal_run(flip=None, drop_se=None, overlap=None, disturb=None):
             for bit in range(5):
                 chosen, magnitude = codes[amplifier]
                 high = side == chosen and (magnitude >> bit) & 1
-                fast[f"v(xmacro.t{side}{amplifier}_{bit})"] = np.full_like(time, VDD if high else 0.0)
+                slow[f"v(xmacro.t{side}{amplifier}_{bit})"] = np.full_like(time, VDD if high else 0.0)
     return fast, slow, accesses
 
 
@@ -139,10 +139,10 @@ def test_bitline_shortfall_takes_the_worst_in_either_order():
 
 
 def test_trim_on_both_sides_fails():
-    fast, _, _ = ideal_run()
-    fast["v(xmacro.tn0_1)"][:] = VDD
+    _, slow, _ = ideal_run()
+    slow["v(xmacro.tn0_1)"][:] = VDD
     with pytest.raises(cf.MeasureError, match="both sides"):
-        cf.trim_code(fast, 0, VDD, 1000.0)
+        cf.trim_code(slow, 0, VDD, 1000.0)
 
 
 def test_solver_fault_fails(tmp_path):
@@ -209,3 +209,17 @@ def test_planted_offsets_must_be_four_numbers():
     with pytest.raises(cf.MeasureError):
         cf.parse_planted("40,-20,x,20")
     assert cf.parse_planted("40,-20,-40,20") == [40.0, -20.0, -40.0, 20.0]
+
+
+def test_initial_memory_matches_the_array_ic_file():
+    print("check_function: initial state against circuit/array.ic")
+    stored = {}
+    with open(os.path.join(ROOT, "circuit", "array.ic")) as handle:
+        for line in handle:
+            if not line.startswith(".ic"):
+                continue
+            first = line.split()[1]
+            cell = first.split(".xr")[1].split(".q")[0]
+            row, column = (int(part) for part in cell.split("c"))
+            stored[(row, column)] = 0 if first.endswith("=0") else 1
+    assert stored == cf.initial_memory()

@@ -7,17 +7,10 @@ import re
 import subprocess
 import sys
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
+from corners import CORNERS, LIBRARY, PDK_ROOT
+
 CELLS = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-CORNERS = {
-    "tt": ("tt", 1.80, 27),
-    "ss_cold": ("ss", 1.62, -40),
-    "ss_hot": ("ss", 1.62, 125),
-    "ff_hot": ("ff", 1.98, 125),
-    "sf_hot": ("sf", 1.62, 125),
-}
 
 # Gates under test, each loaded by four copies of itself unless a load is given
 GATES = [

@@ -8,15 +8,7 @@ import subprocess
 import sys
 import tempfile
 
-LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-
-CORNERS = {
-    "tt": ("tt", 1.80, 27),
-    "ss_cold": ("ss", 1.62, -40),
-    "ss_hot": ("ss", 1.62, 125),
-    "ff_hot": ("ff", 1.98, 125),
-    "sf_hot": ("sf", 1.62, 125),
-}
+from corners import CORNERS, LIBRARY
 
 # Input pair, latch and tail lengths, and the latch PMOS
 DEVICES = [("nfet_01v8", 1.0, 0.15), ("nfet_01v8", 1.0, 0.30), ("nfet_01v8", 1.0, 0.50), ("pfet_01v8", 1.0, 0.15)]
