@@ -48,11 +48,18 @@ cwire_ready READY 0 5f
 
 .control
 * plant input offsets of +40, -20, -40 and +20 mV (positive favours a 1)
-* A higher threshold on one input device weakens that side, so the amplifier favours the other.
-alter @m.xmacro.xcore.xsa0.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = 0.040
-alter @m.xmacro.xcore.xsa1.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = 0.020
-alter @m.xmacro.xcore.xsa2.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = 0.040
-alter @m.xmacro.xcore.xsa3.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = 0.020
+* A higher threshold on one input device weakens that side, so the amplifier favours the other. The
+* kit already sets delvto for its corner, so each shift is added to the value found there.
+let shift0 = @m.xmacro.xcore.xsa0.xinput_n.msky130_fd_pr__nfet_01v8[delvto] + 0.040
+let shift1 = @m.xmacro.xcore.xsa1.xinput_p.msky130_fd_pr__nfet_01v8[delvto] + 0.020
+let shift2 = @m.xmacro.xcore.xsa2.xinput_p.msky130_fd_pr__nfet_01v8[delvto] + 0.040
+let shift3 = @m.xmacro.xcore.xsa3.xinput_n.msky130_fd_pr__nfet_01v8[delvto] + 0.020
+alter @m.xmacro.xcore.xsa0.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = $&shift0
+alter @m.xmacro.xcore.xsa1.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift1
+alter @m.xmacro.xcore.xsa2.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift2
+alter @m.xmacro.xcore.xsa3.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = $&shift3
+print shift0 shift1 shift2 shift3
+print @m.xmacro.xcore.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[delvto]
 
 * run to the rising edge after the last read (stop_ns in the stimulus)
 tran 0.5n 1610n

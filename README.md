@@ -63,15 +63,17 @@ flip-flop and the core's input buffers).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Bit errors, typical | RESULT_FUNCTION_TT | 0 | function bench at tt |
-| Read access, wordline to Q | 1.44 ns at tt | 5 ns at the slow corners | read bench at tt |
-| Read energy | 4.15 pJ at tt, logic left out | 3 pJ | read bench at tt |
-| Bitline and data-line differential at SE | 195 mV and 141 mV at tt | | read bench at tt |
+| Bit errors of 272 | 0 at tt, ss_cold, ss_hot, ff_hot and sf_hot | 0 | function bench at each corner |
+| Wordlines and column selects high at once, most | 1 and 1 at every corner | | function bench at each corner |
+| Read access, wordline to Q | 2.08 ns (ss_cold), 2.25 ns (ss_hot), 1.44 ns (tt) | 5 ns at the slow corners, 3 ns stretch | read bench |
+| Read energy | 4.15 pJ at tt, logic left out (not met) | 3 pJ | read bench at tt |
+| Bitline and data-line differential at SE | 195 and 141 mV (tt), 293 and 217 mV (ss_cold), 120 and 88 mV (ss_hot) | | read bench |
 | Read SNM, worst of 50 samples | 311 mV (sf_hot) to 414 mV (tt) | 80 mV | snm bench, 50 samples a corner |
 | Write margin, worst of 50 samples | 484 mV (ss_hot) to 593 mV (tt) | 200 mV (own row) | snm bench, 50 samples a corner |
 | Trim step, largest | 5.1 mV (ss_cold) to 7.9 mV (ff_hot) | 8 mV | offset bench, runs without samples |
-| Trim range left beyond the offset | 54 to 64 mV | 0 | offset bench, runs without samples |
-| Standby leakage, logic left out | RESULT_STANDBY | 200 nA | standby bench at tt |
+| Residual offset after trim, worst of 20 samples | 5.4 mV (sf_hot, sample 8) | 8 mV | offset bench, 20 samples at ff_hot and sf_hot |
+| Trim range left beyond the offset, worst of 20 samples | 31 mV (ff_hot) | 0 | offset bench, 20 samples at ff_hot and sf_hot |
+| Standby leakage, logic left out | 62 nA at 27 C, 4.6 uA at 125 C | 200 nA, 5 uA stretch | standby bench at tt |
 
 `signoff/pending` lists every row that is not met yet with its best figure,
 and every part that is not built.
@@ -105,8 +107,10 @@ Run one bench at one corner while you work:
 
 ## Cost
 
-One function run at tt takes RESULT_FUNCTION_CPU of CPU time (one ngspice
-thread). The whole CI run took RESULT_CI_WALL of wall time on 8 cores.
+One function run at tt takes 28 CPU-minutes (one ngspice thread, KLU solver).
+With the sparse solver the runs at the other corners took 44 to 55 CPU-minutes,
+and KLU cuts about a third of that. Every run is above the budget of 20
+minutes a corner, and the sequence is kept whole. The whole CI run took RESULT_CI_WALL of wall time on 8 cores.
 
 ## Notes
 
