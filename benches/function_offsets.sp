@@ -58,8 +58,6 @@ alter @m.xmacro.xcore.xsa0.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = $&shift0
 alter @m.xmacro.xcore.xsa1.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift1
 alter @m.xmacro.xcore.xsa2.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift2
 alter @m.xmacro.xcore.xsa3.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = $&shift3
-print shift0 shift1 shift2 shift3
-print @m.xmacro.xcore.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[delvto]
 
 * run to the rising edge after the last read (stop_ns in the stimulus)
 tran 0.5n 1610n

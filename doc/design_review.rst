@@ -147,9 +147,15 @@ and "pending" means the item stands in ``signoff/pending``.
      - With identical amplifiers, swapped TP/TN buses between amplifiers
        pass the whole-macro runs.
      - serious
-     - Run the function sequence with fixed, different offsets of both signs
-       on the four amplifiers at ss_cold.
-     - See ``signoff/pending`` for the state of this run.
+     - The function sequence runs at ss_cold with planted offsets of +40,
+       -20, -40 and +20 mV on the four amplifiers. Because the differential
+       at SE (217 mV at ss_cold) is larger than these offsets, bit errors
+       alone would not show a swap, so the bench also requires every code to
+       cancel its offset in sign and in order of size.
+     - rows ``function_offsets`` and ``function_offsets_codes``: 0 bit
+       errors and codes 21, -11, -21 and 11 at ss_cold (schematic);
+       ``tests/test_check_function.py`` shows that swapped or reversed buses
+       give code errors
    * - S2
      - The access clock is timed against the flip-flop's clock-to-output
        only, not the routed clock tree and output wires.

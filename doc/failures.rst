@@ -68,3 +68,21 @@ against a budget of 5 mV and a limit of 8 mV. The step is largest between
 codes 15 and 16, because the least significant bit is weak (the junctions of
 its upper switch load the node when it is off) and the shift grows faster
 than linearly with added capacitance at ff_hot. It is still open.
+
+Planted offsets replaced the kit's threshold shift
+--------------------------------------------------
+
+The first planted-offset run set ``delvto`` of one input device of each
+amplifier to 40 or 20 mV. The kit's device already carries a ``delvto`` of
+18.4 mV at ss_cold, which ``alter`` replaced, so the planted offsets were
+about 22 and 2 mV and the codes came out as 11, -1, -11 and 1. The bench now
+reads the kit's value and adds the shift to it.
+
+Read energy above its limit
+---------------------------
+
+A read at tt draws 4.15 pJ from the supply (read bench, logic left out),
+against the 3 pJ limit. By estimate, the row wordline and the replica
+wordline, each loaded by sixteen 0.42/2.0 access gate pairs, take about
+0.9 pJ, and the eight 25 fF integration nodes, which discharge fully in
+every firing, about 0.65 pJ. It is still open.
