@@ -71,9 +71,9 @@ xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 vss vss vss wp d dl dlb dpcb vdd v
 cdl dl vss 1.5f
 cdlb dlb vss 1.5f
 
-* Sense-amplifier input devices as data-line loads
-xinput_dl vss dl vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinput_dlb vss dlb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sense amplifier as the data-line load, idle with SE low and code zero
+xsense dl dlb vss vss vss vss vss vss vss vss vss vss vss vss sense_out sense_dec vdd vss sense_amp
+.ic v(sense_out)=0 v(xsense.out_b)={vdd} v(sense_dec)=0 v(xsense.dec_b)={vdd}
 
 * Read current probe, a cell storing 0 with WL and BL at vdd
 vprobe probe_bl 0 {vdd}
