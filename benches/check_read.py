@@ -48,11 +48,15 @@ def access_ns(vectors, access, vdd):
     return (latest - wordline) * 1e9
 
 
-def energy_pj(vectors, access):
-    """Charge from the supply over the read cycle, times its voltage."""
+# supply sources of the read bench, one a block
+SUPPLIES = ("decoder", "timer", "array", "column", "sense", "boundary", "output")
+
+
+def energy_pj(vectors, access, vdd):
+    """Charge from every block's supply over the read cycle, times the supply voltage."""
     start, stop = (value * 1e-9 for value in cf.window(access.cycle))
     time = cf.trace(vectors, "time")
-    power = -cf.trace(vectors, "vdd") * cf.trace(vectors, "i(vsupply)")
+    power = -vdd * sum(cf.trace(vectors, f"i(v{supply})") for supply in SUPPLIES)
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
         raise cf.MeasureError("the read cycle is not simulated")
@@ -112,7 +116,7 @@ def measure(directory, vdd, accesses):
     last = reads[-1]
     return {
         "access_ns": max(value for value in times if value is not None),
-        "energy_pj": energy_pj(vectors, last),
+        "energy_pj": energy_pj(vectors, last, vdd),
         "dv_bl_mv": differential_mv(vectors, last, vdd, bitline("bl"), bitline("blb")),
         "dv_dl_mv": differential_mv(vectors, last, vdd, dataline("dl"), dataline("dlb")),
         "bit_errors": cf.bit_errors(vectors, accesses, vdd),

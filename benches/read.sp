@@ -8,11 +8,17 @@
 .include ../circuit/array.ic
 .include latches.ic
 
-* supply
-vsupply VDD 0 {vdd}
+* supplies, one a block
+vdecoder VDD_DECODER 0 {vdd}
+vtimer VDD_TIMER 0 {vdd}
+varray VDD_ARRAY 0 {vdd}
+vcolumn VDD_COLUMN 0 {vdd}
+vsense VDD_SENSE 0 {vdd}
+vboundary VDD_BOUNDARY 0 {vdd}
+voutput VDD_OUTPUT 0 {vdd}
 
 * macro
-xmacro CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY VDD 0 tatsensecal
+xmacro CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY VDD_DECODER VDD_TIMER VDD_ARRAY VDD_COLUMN VDD_SENSE VDD_BOUNDARY VDD_OUTPUT 0 tatsensecal_domains
 
 * outputs, each into a kit cell input and 5 fF of wire
 vload VLOAD 0 {vdd}
@@ -28,7 +34,7 @@ cwire_q3 Q3 0 5f
 cwire_ready READY 0 5f
 
 * access signals, data lines and supply current
-.save v(vdd) i(vsupply) v(q0) v(q1) v(q2) v(q3) v(ready) v(xmacro.xcore.se) v(xmacro.xcore.rd_core)
+.save v(vdd_decoder) i(vdecoder) i(vtimer) i(varray) i(vcolumn) i(vsense) i(vboundary) i(voutput) v(q0) v(q1) v(q2) v(q3) v(ready) v(xmacro.xcore.se) v(xmacro.xcore.rd_core)
 .save v(xmacro.xcore.out0) v(xmacro.xcore.out1) v(xmacro.xcore.out2) v(xmacro.xcore.out3)
 .save v(xmacro.xcore.dl0) v(xmacro.xcore.dl1) v(xmacro.xcore.dl2) v(xmacro.xcore.dl3)
 .save v(xmacro.xcore.dlb0) v(xmacro.xcore.dlb1) v(xmacro.xcore.dlb2) v(xmacro.xcore.dlb3)

@@ -61,7 +61,7 @@ xflop_rd clk rd_d 0 0 vdd vdd rd_q sky130_fd_sc_hd__dfxtp_1
 xbuf_rd rd_q 0 0 vdd vdd rd sky130_fd_sc_hd__buf_2
 
 * Decoder under test
-xdecoder ra0 ra1 ra2 ra3 ca0 ca1 en we cal clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 se wp pcb dpcb vdd 0 row_decoder
+xdecoder ra0 ra1 ra2 ra3 ca0 ca1 en we cal clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 se wp pcb dpcb vdd vdd 0 row_decoder
 
 * Array with precharge
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 pcb vdd 0 array

@@ -48,7 +48,7 @@ xon VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1
 xoff VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the access device on the high node, its channel off
 .ends decoder_replica_cell
 
-.subckt row_decoder RA0 RA1 RA2 RA3 CA0 CA1 EN WE CAL CLK WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SEL0 SEL1 SEL2 SEL3 SE WP PCB DPCB VDD VSS
+.subckt row_decoder RA0 RA1 RA2 RA3 CA0 CA1 EN WE CAL CLK WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SEL0 SEL1 SEL2 SEL3 SE WP PCB DPCB VDD VDD_TIMER VSS
 
 * Delay CLK past the logic's settling
 * The access clock rises 0.8 ns after CLK at ss_cold and 0.38 ns at ff_hot, at least 150 ps after
@@ -140,56 +140,56 @@ xrow15 predecode_a3 predecode_b3 WL15 VDD VSS decoder_row
 
 * Replica of the wordline path, enabled in every access
 * Dummy gates give each replica line the fanout of the line it copies.
-xreplica_enable_gate aclk run VDD replica_enable_b VDD VSS decoder_nand3
+xreplica_enable_gate aclk run VDD_TIMER replica_enable_b VDD_TIMER VSS decoder_nand3
 xreplica_enable_n replica_enable replica_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xwordline_enable_n
-xreplica_enable_p replica_enable replica_enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xwordline_enable_p
+xreplica_enable_p replica_enable replica_enable_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xwordline_enable_p
 cw_replica_enable replica_enable VSS 2f
-xreplica_predecode_gate replica_enable VDD VDD replica_predecode_b VDD VSS decoder_nand3
-xreplica_predecode_load1 replica_enable VSS VSS replica_predecode_load1 VDD VSS decoder_nand3
-xreplica_predecode_load2 replica_enable VSS VSS replica_predecode_load2 VDD VSS decoder_nand3
-xreplica_predecode_load3 replica_enable VSS VSS replica_predecode_load3 VDD VSS decoder_nand3
+xreplica_predecode_gate replica_enable VDD_TIMER VDD_TIMER replica_predecode_b VDD_TIMER VSS decoder_nand3
+xreplica_predecode_load1 replica_enable VSS VSS replica_predecode_load1 VDD_TIMER VSS decoder_nand3
+xreplica_predecode_load2 replica_enable VSS VSS replica_predecode_load2 VDD_TIMER VSS decoder_nand3
+xreplica_predecode_load3 replica_enable VSS VSS replica_predecode_load3 VDD_TIMER VSS decoder_nand3
 xreplica_predecode_n replica_predecode replica_predecode_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
-xreplica_predecode_p replica_predecode replica_predecode_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
+xreplica_predecode_p replica_predecode replica_predecode_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
 cw_replica_predecode replica_predecode VSS 4.8f
-xreplica_row replica_predecode VDD replica_wordline VDD VSS decoder_row
-xreplica_row_load1 replica_predecode VSS replica_row_load1 VDD VSS decoder_row
-xreplica_row_load2 replica_predecode VSS replica_row_load2 VDD VSS decoder_row
-xreplica_row_load3 replica_predecode VSS replica_row_load3 VDD VSS decoder_row
+xreplica_row replica_predecode VDD_TIMER replica_wordline VDD_TIMER VSS decoder_row
+xreplica_row_load1 replica_predecode VSS replica_row_load1 VDD_TIMER VSS decoder_row
+xreplica_row_load2 replica_predecode VSS replica_row_load2 VDD_TIMER VSS decoder_row
+xreplica_row_load3 replica_predecode VSS replica_row_load3 VDD_TIMER VSS decoder_row
 
 * Replica wordline, one row of cells and its wire
-xreplica_cell0 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell1 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell2 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell3 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell4 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell5 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell6 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell7 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell8 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell9 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell10 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell11 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell12 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell13 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell14 replica_wordline VDD VSS decoder_replica_cell
-xreplica_cell15 replica_wordline VDD VSS decoder_replica_cell
+xreplica_cell0 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell1 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell2 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell3 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell4 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell5 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell6 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell7 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell8 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell9 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell10 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell11 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell12 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell13 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell14 replica_wordline VDD_TIMER VSS decoder_replica_cell
+xreplica_cell15 replica_wordline VDD_TIMER VSS decoder_replica_cell
 cw_replica_wordline replica_wordline VSS 4f
 
 * Sense the replica wordline
-xreplica_sense replica_wordline replica_low VDD VSS decoder_inverter
+xreplica_sense replica_wordline replica_low VDD_TIMER VSS decoder_inverter
 
 * SE timer
 * Three minimum inverters after the sense put SE 307 ps (ff_hot) to 596 ps (ss_cold) behind the
 * wordline, for a data-line split of 78 mV (ss_hot) to 214 mV (ss_cold). The gates slow about twice
 * as much as the cell current from ff_hot to ss_cold, so the split is largest at ss_cold.
-xtimer0 replica_low timer0 VDD VSS decoder_inverter
-xtimer1 timer0 timer1 VDD VSS decoder_inverter
-xtimer2 timer1 timer_done VDD VSS decoder_inverter
+xtimer0 replica_low timer0 VDD_TIMER VSS decoder_inverter
+xtimer1 timer0 timer1 VDD_TIMER VSS decoder_inverter
+xtimer2 timer1 timer_done VDD_TIMER VSS decoder_inverter
 
 * SE, held until the access clock falls
-xse_gate timer_done aclk permit se_b VDD VSS decoder_nand3
+xse_gate timer_done aclk permit se_b VDD_TIMER VSS decoder_nand3
 xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers of about 14 fF each and 4 fF of wire
-xse_p SE se_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+xse_p SE se_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * Access of a read or write
 xaccess_gate aclk EN access_b VDD VSS decoder_nand2

@@ -1,27 +1,33 @@
 * tatsensecal macro
 
+* Macro with one supply pin
 .subckt tatsensecal CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY VDD VSS
+xdomains CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY VDD VDD VDD VDD VDD VDD VDD VSS tatsensecal_domains
+.ends tatsensecal
+
+* Supply domains apart, so that a testbench can measure each block's energy
+.subckt tatsensecal_domains CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY VDD_DECODER VDD_TIMER VDD_ARRAY VDD_COLUMN VDD_SENSE VDD_BOUNDARY VDD_OUTPUT VSS
 
 * input pins, loaded as the logic's input registers load them
-xpin_clk CLK VSS VSS VDD VDD clk_pin sky130_fd_sc_hd__clkbuf_4
-xpin_rst RST_N VSS VSS VDD VDD rst_n_pin sky130_fd_sc_hd__buf_1
-xpin_cs CS VSS VSS VDD VDD cs_pin sky130_fd_sc_hd__buf_1
-xpin_we WE VSS VSS VDD VDD we_pin sky130_fd_sc_hd__buf_1
-xpin_a0 A0 VSS VSS VDD VDD a0_pin sky130_fd_sc_hd__buf_1
-xpin_a1 A1 VSS VSS VDD VDD a1_pin sky130_fd_sc_hd__buf_1
-xpin_a2 A2 VSS VSS VDD VDD a2_pin sky130_fd_sc_hd__buf_1
-xpin_a3 A3 VSS VSS VDD VDD a3_pin sky130_fd_sc_hd__buf_1
-xpin_a4 A4 VSS VSS VDD VDD a4_pin sky130_fd_sc_hd__buf_1
-xpin_a5 A5 VSS VSS VDD VDD a5_pin sky130_fd_sc_hd__buf_1
-xpin_d0 D0 VSS VSS VDD VDD d0_pin sky130_fd_sc_hd__buf_1
-xpin_d1 D1 VSS VSS VDD VDD d1_pin sky130_fd_sc_hd__buf_1
-xpin_d2 D2 VSS VSS VDD VDD d2_pin sky130_fd_sc_hd__buf_1
-xpin_d3 D3 VSS VSS VDD VDD d3_pin sky130_fd_sc_hd__buf_1
+xpin_clk CLK VSS VSS VDD_BOUNDARY VDD_BOUNDARY clk_pin sky130_fd_sc_hd__clkbuf_4
+xpin_rst RST_N VSS VSS VDD_BOUNDARY VDD_BOUNDARY rst_n_pin sky130_fd_sc_hd__buf_1
+xpin_cs CS VSS VSS VDD_BOUNDARY VDD_BOUNDARY cs_pin sky130_fd_sc_hd__buf_1
+xpin_we WE VSS VSS VDD_BOUNDARY VDD_BOUNDARY we_pin sky130_fd_sc_hd__buf_1
+xpin_a0 A0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY a0_pin sky130_fd_sc_hd__buf_1
+xpin_a1 A1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY a1_pin sky130_fd_sc_hd__buf_1
+xpin_a2 A2 VSS VSS VDD_BOUNDARY VDD_BOUNDARY a2_pin sky130_fd_sc_hd__buf_1
+xpin_a3 A3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY a3_pin sky130_fd_sc_hd__buf_1
+xpin_a4 A4 VSS VSS VDD_BOUNDARY VDD_BOUNDARY a4_pin sky130_fd_sc_hd__buf_1
+xpin_a5 A5 VSS VSS VDD_BOUNDARY VDD_BOUNDARY a5_pin sky130_fd_sc_hd__buf_1
+xpin_d0 D0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY d0_pin sky130_fd_sc_hd__buf_1
+xpin_d1 D1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY d1_pin sky130_fd_sc_hd__buf_1
+xpin_d2 D2 VSS VSS VDD_BOUNDARY VDD_BOUNDARY d2_pin sky130_fd_sc_hd__buf_1
+xpin_d3 D3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY d3_pin sky130_fd_sc_hd__buf_1
 
 * reference flip-flop, toggled by every clock; the logic's outputs follow its clock-to-output
-xref clk_pin ref_d rst_n_pin VSS VSS VDD VDD ref_q sky130_fd_sc_hd__dfrtp_1
-xref_inv ref_q VSS VSS VDD VDD ref_d sky130_fd_sc_hd__inv_1
-xref_load ref_q VSS VSS VDD VDD ref_out sky130_fd_sc_hd__buf_2
+xref clk_pin ref_d rst_n_pin VSS VSS VDD_BOUNDARY VDD_BOUNDARY ref_q sky130_fd_sc_hd__dfrtp_1
+xref_inv ref_q VSS VSS VDD_BOUNDARY VDD_BOUNDARY ref_d sky130_fd_sc_hd__inv_1
+xref_load ref_q VSS VSS VDD_BOUNDARY VDD_BOUNDARY ref_out sky130_fd_sc_hd__buf_2
 cref_out ref_out VSS 10f
 
 * logic, one d_cosim instance with one input and one output vector
@@ -53,9 +59,9 @@ abridge_out [ l_ready_l l_tn3_4 l_tn3_3 l_tn3_2 l_tn3_1 l_tn3_0 l_tn2_4 l_tn2_3 
 xcore clk_pin en write cal rd ra0 ra1 ra2 ra3 ca0 ca1 wd0 wd1 wd2 wd3 tp0_0 tp0_1 tp0_2 tp0_3 tp0_4
 + tp1_0 tp1_1 tp1_2 tp1_3 tp1_4 tp2_0 tp2_1 tp2_2 tp2_3 tp2_4 tp3_0 tp3_1 tp3_2 tp3_3 tp3_4 tn0_0
 + tn0_1 tn0_2 tn0_3 tn0_4 tn1_0 tn1_1 tn1_2 tn1_3 tn1_4 tn2_0 tn2_1 tn2_2 tn2_3 tn2_4 tn3_0 tn3_1
-+ tn3_2 tn3_3 tn3_4 Q0 Q1 Q2 Q3 decision0 decision1 decision2 decision3 VDD VSS sram_core
++ tn3_2 tn3_3 tn3_4 Q0 Q1 Q2 Q3 decision0 decision1 decision2 decision3 VDD_DECODER VDD_TIMER VDD_ARRAY VDD_COLUMN VDD_SENSE VDD_BOUNDARY VDD_OUTPUT VSS sram_core
 
 * ready pin
-xpin_ready ready_l VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
+xpin_ready ready_l VSS VSS VDD_OUTPUT VDD_OUTPUT READY sky130_fd_sc_hd__buf_2
 
-.ends tatsensecal
+.ends tatsensecal_domains

@@ -20,7 +20,9 @@ def ideal_read(delays=(1.5, 1.5), current=1e-3, split=0.05, early_q=False):
     stop = patterns.rising_edge_ns(patterns.last_cycle(accesses)) + 2
     time = np.arange(0, stop * 1e-9, STEP)
     ns = time * 1e9
-    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "i(vsupply)": np.full_like(time, -current)}
+    vectors = {"time": time, "i(vdecoder)": np.full_like(time, -current)}
+    for supply in cr.SUPPLIES[1:]:
+        vectors[f"i(v{supply})"] = np.zeros_like(time)
     for row in range(16):
         vectors[f"v(xmacro.xcore.wl{row})"] = np.zeros_like(time)
     for name in ("se", "rd_core"):

@@ -22,8 +22,12 @@ WIRE_FF = {
 }
 
 
-def kit(cell, name, a, x):
-    return f"{name} {a} VSS VSS VDD VDD {x} sky130_fd_sc_hd__{cell}"
+# supply domains, kept apart so the read bench can measure each block's energy
+SUPPLIES = ["VDD_DECODER", "VDD_TIMER", "VDD_ARRAY", "VDD_COLUMN", "VDD_SENSE", "VDD_BOUNDARY", "VDD_OUTPUT"]
+
+
+def kit(cell, name, a, x, supply):
+    return f"{name} {a} VSS VSS {supply} {supply} {x} sky130_fd_sc_hd__{cell}"
 
 
 def core(pin):
@@ -41,7 +45,7 @@ def core_netlist():
              + [f"WD{i}" for i in range(BITS)]
              + trim_pins("P") + trim_pins("N")
              + [f"Q{i}" for i in range(BITS)] + [f"DEC{i}" for i in range(BITS)]
-             + ["VDD", "VSS"])
+             + SUPPLIES + ["VSS"])
     lines = [
         "* SRAM core",
         "* Written by tools/make_core.py; edit the script, not this file.",
@@ -52,11 +56,11 @@ def core_netlist():
     ]
     # SPICE names ignore case, so a buffered net must not be the lower-case port name
     for pin in ["EN", "WE", "CAL", "RD", "RA0", "RA1", "RA2", "RA3", "CA0", "CA1"]:
-        lines.append(kit("buf_2", f"xbuf_{pin.lower()}", pin, core(pin)))
+        lines.append(kit("buf_2", f"xbuf_{pin.lower()}", pin, core(pin), "VDD_BOUNDARY"))
     for bit in range(BITS):
-        lines.append(kit("buf_2", f"xbuf_wd{bit}", f"WD{bit}", core(f"WD{bit}")))
+        lines.append(kit("buf_2", f"xbuf_wd{bit}", f"WD{bit}", core(f"WD{bit}"), "VDD_BOUNDARY"))
     for pin in trim_pins("P") + trim_pins("N"):
-        lines.append(kit("buf_1", f"xbuf_{pin.lower()}", pin, core(pin)))
+        lines.append(kit("buf_1", f"xbuf_{pin.lower()}", pin, core(pin), "VDD_BOUNDARY"))
 
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
@@ -67,10 +71,10 @@ def core_netlist():
         "",
         "* row decoder, timer and write pulse",
         f"xdecoder {' '.join(core(pin) for pin in ['RA0', 'RA1', 'RA2', 'RA3', 'CA0', 'CA1', 'EN', 'WE', 'CAL'])} "
-        f"CLK {wordlines} {selects} se wp pcb dpcb VDD VSS row_decoder",
+        f"CLK {wordlines} {selects} se wp pcb dpcb VDD_DECODER VDD_TIMER VSS row_decoder",
         "",
         "* array with precharge",
-        f"xarray {wordlines} {bitlines} {complements} pcb VDD VSS array",
+        f"xarray {wordlines} {bitlines} {complements} pcb VDD_ARRAY VSS array",
         "",
         "* column muxes, sense amplifiers and output buffers, one a bit",
     ]
@@ -80,10 +84,10 @@ def core_netlist():
         blb = " ".join(f"blb{c}" for c in columns)
         tp = " ".join(core(f"TP{bit}_{b}") for b in range(TRIM_BITS))
         tn = " ".join(core(f"TN{bit}_{b}") for b in range(TRIM_BITS))
-        lines.append(f"xmux{bit} {bl} {blb} {selects} wp {core(f'WD{bit}')} dl{bit} dlb{bit} dpcb VDD VSS column_mux")
-        lines.append(f"xsa{bit} dl{bit} dlb{bit} se {core('RD')} {tp} {tn} out{bit} decision{bit} VDD VSS sense_amp")
-        lines.append(kit("buf_4", f"xbuf_q{bit}", f"out{bit}", f"Q{bit}"))
-        lines.append(kit("buf_2", f"xbuf_dec{bit}", f"decision{bit}", f"DEC{bit}"))
+        lines.append(f"xmux{bit} {bl} {blb} {selects} wp {core(f'WD{bit}')} dl{bit} dlb{bit} dpcb VDD_COLUMN VSS column_mux")
+        lines.append(f"xsa{bit} dl{bit} dlb{bit} se {core('RD')} {tp} {tn} out{bit} decision{bit} VDD_SENSE VSS sense_amp")
+        lines.append(kit("buf_4", f"xbuf_q{bit}", f"out{bit}", f"Q{bit}", "VDD_OUTPUT"))
+        lines.append(kit("buf_2", f"xbuf_dec{bit}", f"decision{bit}", f"DEC{bit}", "VDD_BOUNDARY"))
 
     lines += ["", "* wire loads"]
     for net in ["se", "wp", "dpcb", "pcb"]:
