@@ -25,40 +25,54 @@ vca1 ca1_source 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0)
 vwd wd_source 0 pwl(0 {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd})
 vrd rd_source 0 pwl(0 0 11n 0 11.1n {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd} 51n {vdd} 51.1n 0)
 
-* Input registers and their kit buffers, as in the logic and the core
+* Logic clock tree, input registers, their output buffers and the core's input buffers
+* The registers sit behind a clock-tree buffer and drive a buf_2 before the core's own buf_2, as
+* a synthesised logic block would, so the access clock's margin covers both.
+xclock_tree clk 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_8
 ren en_source en_d 100
-xflop_en clk en_d 0 0 vdd vdd en_q sky130_fd_sc_hd__dfxtp_1
-xbuf_en en_q 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xflop_en clk_tree en_d 0 0 vdd vdd en_q sky130_fd_sc_hd__dfxtp_1
+xout_en en_q 0 0 vdd vdd en_out sky130_fd_sc_hd__buf_2
+xbuf_en en_out 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 rwe we_source we_d 100
-xflop_we clk we_d 0 0 vdd vdd we_q sky130_fd_sc_hd__dfxtp_1
-xbuf_we we_q 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
+xflop_we clk_tree we_d 0 0 vdd vdd we_q sky130_fd_sc_hd__dfxtp_1
+xout_we we_q 0 0 vdd vdd we_out sky130_fd_sc_hd__buf_2
+xbuf_we we_out 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
 rcal cal_source cal_d 100
-xflop_cal clk cal_d 0 0 vdd vdd cal_q sky130_fd_sc_hd__dfxtp_1
-xbuf_cal cal_q 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xflop_cal clk_tree cal_d 0 0 vdd vdd cal_q sky130_fd_sc_hd__dfxtp_1
+xout_cal cal_q 0 0 vdd vdd cal_out sky130_fd_sc_hd__buf_2
+xbuf_cal cal_out 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 rra0 ra0_source ra0_d 100
-xflop_ra0 clk ra0_d 0 0 vdd vdd ra0_q sky130_fd_sc_hd__dfxtp_1
-xbuf_ra0 ra0_q 0 0 vdd vdd ra0 sky130_fd_sc_hd__buf_2
+xflop_ra0 clk_tree ra0_d 0 0 vdd vdd ra0_q sky130_fd_sc_hd__dfxtp_1
+xout_ra0 ra0_q 0 0 vdd vdd ra0_out sky130_fd_sc_hd__buf_2
+xbuf_ra0 ra0_out 0 0 vdd vdd ra0 sky130_fd_sc_hd__buf_2
 rra1 ra1_source ra1_d 100
-xflop_ra1 clk ra1_d 0 0 vdd vdd ra1_q sky130_fd_sc_hd__dfxtp_1
-xbuf_ra1 ra1_q 0 0 vdd vdd ra1 sky130_fd_sc_hd__buf_2
+xflop_ra1 clk_tree ra1_d 0 0 vdd vdd ra1_q sky130_fd_sc_hd__dfxtp_1
+xout_ra1 ra1_q 0 0 vdd vdd ra1_out sky130_fd_sc_hd__buf_2
+xbuf_ra1 ra1_out 0 0 vdd vdd ra1 sky130_fd_sc_hd__buf_2
 rra2 ra2_source ra2_d 100
-xflop_ra2 clk ra2_d 0 0 vdd vdd ra2_q sky130_fd_sc_hd__dfxtp_1
-xbuf_ra2 ra2_q 0 0 vdd vdd ra2 sky130_fd_sc_hd__buf_2
+xflop_ra2 clk_tree ra2_d 0 0 vdd vdd ra2_q sky130_fd_sc_hd__dfxtp_1
+xout_ra2 ra2_q 0 0 vdd vdd ra2_out sky130_fd_sc_hd__buf_2
+xbuf_ra2 ra2_out 0 0 vdd vdd ra2 sky130_fd_sc_hd__buf_2
 rra3 ra3_source ra3_d 100
-xflop_ra3 clk ra3_d 0 0 vdd vdd ra3_q sky130_fd_sc_hd__dfxtp_1
-xbuf_ra3 ra3_q 0 0 vdd vdd ra3 sky130_fd_sc_hd__buf_2
+xflop_ra3 clk_tree ra3_d 0 0 vdd vdd ra3_q sky130_fd_sc_hd__dfxtp_1
+xout_ra3 ra3_q 0 0 vdd vdd ra3_out sky130_fd_sc_hd__buf_2
+xbuf_ra3 ra3_out 0 0 vdd vdd ra3 sky130_fd_sc_hd__buf_2
 rca0 ca0_source ca0_d 100
-xflop_ca0 clk ca0_d 0 0 vdd vdd ca0_q sky130_fd_sc_hd__dfxtp_1
-xbuf_ca0 ca0_q 0 0 vdd vdd ca0 sky130_fd_sc_hd__buf_2
+xflop_ca0 clk_tree ca0_d 0 0 vdd vdd ca0_q sky130_fd_sc_hd__dfxtp_1
+xout_ca0 ca0_q 0 0 vdd vdd ca0_out sky130_fd_sc_hd__buf_2
+xbuf_ca0 ca0_out 0 0 vdd vdd ca0 sky130_fd_sc_hd__buf_2
 rca1 ca1_source ca1_d 100
-xflop_ca1 clk ca1_d 0 0 vdd vdd ca1_q sky130_fd_sc_hd__dfxtp_1
-xbuf_ca1 ca1_q 0 0 vdd vdd ca1 sky130_fd_sc_hd__buf_2
+xflop_ca1 clk_tree ca1_d 0 0 vdd vdd ca1_q sky130_fd_sc_hd__dfxtp_1
+xout_ca1 ca1_q 0 0 vdd vdd ca1_out sky130_fd_sc_hd__buf_2
+xbuf_ca1 ca1_out 0 0 vdd vdd ca1 sky130_fd_sc_hd__buf_2
 rwd wd_source wd_d 100
-xflop_wd clk wd_d 0 0 vdd vdd wd_q sky130_fd_sc_hd__dfxtp_1
-xbuf_wd wd_q 0 0 vdd vdd wd sky130_fd_sc_hd__buf_2
+xflop_wd clk_tree wd_d 0 0 vdd vdd wd_q sky130_fd_sc_hd__dfxtp_1
+xout_wd wd_q 0 0 vdd vdd wd_out sky130_fd_sc_hd__buf_2
+xbuf_wd wd_out 0 0 vdd vdd wd sky130_fd_sc_hd__buf_2
 rrd rd_source rd_d 100
-xflop_rd clk rd_d 0 0 vdd vdd rd_q sky130_fd_sc_hd__dfxtp_1
-xbuf_rd rd_q 0 0 vdd vdd rd sky130_fd_sc_hd__buf_2
+xflop_rd clk_tree rd_d 0 0 vdd vdd rd_q sky130_fd_sc_hd__dfxtp_1
+xout_rd rd_q 0 0 vdd vdd rd_out sky130_fd_sc_hd__buf_2
+xbuf_rd rd_out 0 0 vdd vdd rd sky130_fd_sc_hd__buf_2
 
 * Decoder under test
 xdecoder ra0 ra1 ra2 ra3 ca0 ca1 en we cal clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 se wp pcb dpcb vdd vdd 0 row_decoder
@@ -242,6 +256,11 @@ meas tran wl_top1 when v(wl10)=$&high rise=1 td=$&clk1
 meas tran wl_off1 when v(wl10)=$&half fall=1 td=$&clk1
 meas tran se_on1 when v(se)=$&half rise=1 td=$&clk1
 meas tran pcb_off1 when v(pcb)=$&half fall=1 td=$&clk1
+meas tran sel_on1 when v(sel2)=$&half rise=1 td=$&clk1
+meas tran sel_off1 when v(sel2)=$&half fall=1 td=$&clk1
+let window1 = clk1 + 5n
+meas tran half_bl1 min v(bl0) from=$&clk1 to=$&window1
+meas tran half_blb1 min v(blb0) from=$&clk1 to=$&window1
 meas tran dv_dl1 find dv_dl at=$&se_on1
 meas tran dv_bl1 find dv_bl2 at=$&se_on1
 
@@ -252,6 +271,8 @@ meas tran wl_top2 when v(wl5)=$&high rise=1 td=$&clk2
 meas tran wl_off2 when v(wl5)=$&half fall=1 td=$&clk2
 meas tran se_on2 when v(se)=$&half rise=1 td=$&clk2
 meas tran pcb_off2 when v(pcb)=$&half fall=1 td=$&clk2
+meas tran sel_on2 when v(sel0)=$&half rise=1 td=$&clk2
+meas tran sel_off2 when v(sel0)=$&half fall=1 td=$&clk2
 meas tran dv_dl2 find dv_dl at=$&se_on2
 meas tran dv_bl2 find dv_bl0 at=$&se_on2
 
@@ -269,8 +290,26 @@ meas tran wl_top4 when v(wl5)=$&high rise=1 td=$&clk4
 meas tran wl_off4 when v(wl5)=$&half fall=1 td=$&clk4
 meas tran se_on4 when v(se)=$&half rise=1 td=$&clk4
 meas tran pcb_off4 when v(pcb)=$&half fall=1 td=$&clk4
+meas tran sel_on4 when v(sel0)=$&half rise=1 td=$&clk4
+meas tran sel_off4 when v(sel0)=$&half fall=1 td=$&clk4
 meas tran dv_dl4 find dv_dl at=$&se_on4
 meas tran dv_bl4 find dv_bl0 at=$&se_on4
+
+* Line extremes from the first access on
+let line_high = 0
+let line_low = 10
+foreach line bl0 blb0 bl2 blb2 dl0 dlb0
+  meas tran peak max v($line) from=$&clk1 to=64n
+  meas tran dip min v($line) from=$&clk1 to=64n
+  if peak > line_high
+    let line_high = peak
+  end
+  if dip < line_low
+    let line_low = dip
+  end
+end
+let line_above_vdd_mv = 1000*(line_high - supply)
+let line_low_mv = 1000*line_low
 
 * Calibration: SE alone, lines precharged
 let window5 = clk5 + 5n
@@ -297,7 +336,15 @@ let se_to_wl_off = 0
 let dv_dl_least = 1e3
 let dv_dl_most = 0
 let dv_bl_least = 1e3
+let wl_to_sel = -1
+let se_to_sel_off = -1
 foreach read 1 2 4
+  if sel_on$read - wl_on$read > wl_to_sel
+    let wl_to_sel = sel_on$read - wl_on$read
+  end
+  if sel_off$read - se_on$read > se_to_sel_off
+    let se_to_sel_off = sel_off$read - se_on$read
+  end
   if wl_top$read - wl_start$read > wl_rise
     let wl_rise = wl_top$read - wl_start$read
   end
@@ -321,6 +368,13 @@ foreach read 1 2 4
   end
 end
 let access_margin_ps = 1e12*access_margin
+let wl_to_sel_ps = 1e12*wl_to_sel
+let se_to_sel_off_ps = 1e12*se_to_sel_off
+let half_selected_swing = supply - half_bl1
+if supply - half_blb1 > half_selected_swing
+  let half_selected_swing = supply - half_blb1
+end
+let half_selected_swing_mv = 1000*half_selected_swing
 let wl_rise_ps = 1e12*wl_rise
 let aclk_to_wl_ps = 1e12*aclk_to_wl
 let wl_to_se_ps = 1e12*wl_to_se
@@ -377,6 +431,11 @@ if $settled = 1
   echo "wl_rise_ps = $&wl_rise_ps"
   echo "wl_to_se_ps = $&wl_to_se_ps"
   echo "se_to_wl_off_ps = $&se_to_wl_off_ps"
+  echo "wl_to_sel_ps = $&wl_to_sel_ps"
+  echo "se_to_sel_off_ps = $&se_to_sel_off_ps"
+  echo "half_selected_swing_mv = $&half_selected_swing_mv"
+  echo "line_above_vdd_mv = $&line_above_vdd_mv"
+  echo "line_low_mv = $&line_low_mv"
   echo "dv_dl_mv = $&dv_dl_mv"
   echo "dv_dl_max_mv = $&dv_dl_max_mv"
   echo "dv_bl_mv = $&dv_bl_mv"

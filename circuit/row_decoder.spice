@@ -42,6 +42,46 @@ xdrive_n WL wlb VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=2 ad=0.58 as=0.5
 xdrive_p WL wlb VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ raises 16 cells and 4 fF of wire in 310 ps (10 to 90%) at ss_cold, folded into the 3 um row pitch
 .ends decoder_row
 
+* AND-OR-invert, Y = not(A and B or C)
+.subckt decoder_aoi21 A B C Y VDD VSS
+xna Y A n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ stack of two at twice the minimum
+xnb n B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xna
+xnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls down alone
+xpa p A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ either of A and B in series with C
+xpb p B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ as xpa
+xpc Y C p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xpa
+.ends decoder_aoi21
+
+* OR-AND-invert, Y = not((A or B) and C), sized to drive the data-line precharges
+.subckt decoder_oai21 A B C Y VDD VSS
+xna n A VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ either of A and B in series with C
+xnb n B VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ as xna
+xnc Y C n VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xna
+xpa Y A p VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.7056 pd=7.3 ps=7.14 $ stack of two, drives four data-line precharges and 4 fF of wire
+xpb p B VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.7056 as=0.9744 pd=7.14 ps=7.3 $ as xpa
+xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls up alone
+.ends decoder_oai21
+
+* NAND3 at half the decoder's size, for the scaled replica
+.subckt decoder_nand3_half A B C Y VDD VSS
+xna Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1323 pd=1.84 ps=1.68 $ half of decoder_nand3
+xnb n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1323 as=0.1323 pd=1.68 ps=1.68 $ as xna
+xnc n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1323 as=0.1827 pd=1.68 ps=1.84 $ as xna
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of decoder_nand3
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa
+xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa
+.ends decoder_nand3_half
+
+* Replica row gate and driver, a quarter of decoder_row for a quarter of the cells
+.subckt decoder_replica_row A B WL VDD VSS
+xna wlb A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum, a third of decoder_row's gate
+xnb n B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xna
+xpa wlb A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xna
+xpb wlb B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xna
+xdrive_n WL wlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of decoder_row's driver
+xdrive_p WL wlb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of decoder_row's driver
+.ends decoder_replica_row
+
 * Gate load of one row's cells for the replica wordline
 .subckt decoder_replica_cell WL VDD VSS
 xon VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the access device that conducts, its channel inverted
@@ -51,16 +91,18 @@ xoff VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=
 .subckt row_decoder RA0 RA1 RA2 RA3 CA0 CA1 EN WE CAL CLK WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SEL0 SEL1 SEL2 SEL3 SE WP PCB DPCB VDD VDD_TIMER VSS
 
 * Delay CLK past the logic's settling
-* The access clock rises 0.8 ns after CLK at ss_cold and 0.38 ns at ff_hot, at least 150 ps after
-* the last logic output (kit flip-flop and buf_2) has crossed vdd/2 at every corner.
+* The access clock rises after the logic's outputs have settled, with a clock-tree buffer ahead of
+* the logic's registers and a buf_2 after them, at every corner (decoder bench, access_margin_ps).
 xclock_delay0 CLK clock_delay0 VDD VSS decoder_delay
 xclock_delay1 clock_delay0 clock_delay1 VDD VSS decoder_delay
 xclock_delay2 clock_delay1 clock_delay2 VDD VSS decoder_delay
-xclock_delay3 clock_delay2 clock_late VDD VSS decoder_delay
+xclock_delay3 clock_delay2 clock_delay3 VDD VSS decoder_delay
+xclock_delay4 clock_delay3 clock_delay4 VDD VSS decoder_delay
+xclock_delay5 clock_delay4 clock_late VDD VSS decoder_delay
 
 * Access clock, falling with CLK
 xclock_gate CLK clock_late aclk_b VDD VSS decoder_nand2
-xaclk_n aclk aclk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four gates and 2 fF of wire
+xaclk_n aclk aclk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives five gates and 2 fF of wire
 xaclk_p aclk aclk_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
 cw_aclk aclk VSS 2f
 
@@ -78,8 +120,17 @@ xinvert_cal CAL cal_b VDD VSS decoder_inverter
 xrun en_b cal_b run VDD VSS decoder_nand2
 xread_permit EN WE permit VDD VSS decoder_nand2
 
-* Wordline enable, ended by SE
-xwordline_enable_gate aclk EN se_b wordline_enable_b VDD VSS decoder_nand3
+* Stop a read's wordline and selects when SE fires
+* The wordline's stop is taken from the replica predecode line and the selects' from the replica
+* wordline, so that each falls about when SE rises through its own path. A write is never stopped.
+xstop replica_predecode permit stop_b VDD VSS decoder_nand2
+xselect_stop replica_wordline permit select_stop_b VDD VSS decoder_nand2
+
+* Hold the access clock until the replica wordline has fallen
+xhold aclk_b replica_low aclk_hold VDD VSS decoder_nand2
+
+* Wordline enable, ended by the read stop
+xwordline_enable_gate aclk EN stop_b wordline_enable_b VDD VSS decoder_nand3
 xwordline_enable_n wordline_enable wordline_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four NAND3 inputs and 2 fF of wire
 xwordline_enable_p wordline_enable wordline_enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
 cw_wordline_enable wordline_enable VSS 2f
@@ -138,63 +189,51 @@ xrow13 predecode_a1 predecode_b3 WL13 VDD VSS decoder_row
 xrow14 predecode_a2 predecode_b3 WL14 VDD VSS decoder_row
 xrow15 predecode_a3 predecode_b3 WL15 VDD VSS decoder_row
 
-* Replica of the wordline path, enabled in every access
-* Dummy gates give each replica line the fanout of the line it copies.
-xreplica_enable_gate aclk run VDD_TIMER replica_enable_b VDD_TIMER VSS decoder_nand3
-xreplica_enable_n replica_enable replica_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xwordline_enable_n
-xreplica_enable_p replica_enable replica_enable_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xwordline_enable_p
-cw_replica_enable replica_enable VSS 2f
-xreplica_predecode_gate replica_enable VDD_TIMER VDD_TIMER replica_predecode_b VDD_TIMER VSS decoder_nand3
-xreplica_predecode_load1 replica_enable VSS VSS replica_predecode_load1 VDD_TIMER VSS decoder_nand3
-xreplica_predecode_load2 replica_enable VSS VSS replica_predecode_load2 VDD_TIMER VSS decoder_nand3
-xreplica_predecode_load3 replica_enable VSS VSS replica_predecode_load3 VDD_TIMER VSS decoder_nand3
-xreplica_predecode_n replica_predecode replica_predecode_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpredecode_a0_n
-xreplica_predecode_p replica_predecode replica_predecode_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpredecode_a0_p
-cw_replica_predecode replica_predecode VSS 4.8f
-xreplica_row replica_predecode VDD_TIMER replica_wordline VDD_TIMER VSS decoder_row
+* Replica of the wordline path at half and quarter scale, enabled in every access
+* Each stage drives a scaled copy of its real load, so the replica wordline rises with a real one
+* while charging a quarter of its cells.
+xreplica_enable_gate aclk run VDD_TIMER replica_enable_b VDD_TIMER VSS decoder_nand3_half
+xreplica_enable_n replica_enable replica_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xwordline_enable_n
+xreplica_enable_p replica_enable replica_enable_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xwordline_enable_p
+cw_replica_enable replica_enable VSS 1f
+xreplica_predecode_gate replica_enable VDD_TIMER VDD_TIMER replica_predecode_b VDD_TIMER VSS decoder_nand3_half
+xreplica_predecode_load1 replica_enable VSS VSS replica_predecode_load1 VDD_TIMER VSS decoder_nand3_half
+xreplica_predecode_load2 replica_enable VSS VSS replica_predecode_load2 VDD_TIMER VSS decoder_nand3_half
+xreplica_predecode_load3 replica_enable VSS VSS replica_predecode_load3 VDD_TIMER VSS decoder_nand3_half
+xreplica_predecode_n replica_predecode replica_predecode_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xpredecode_a0_n
+xreplica_predecode_p replica_predecode replica_predecode_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xpredecode_a0_p
+cw_replica_predecode replica_predecode VSS 2.4f
+xreplica_row replica_predecode VDD_TIMER replica_wordline VDD_TIMER VSS decoder_replica_row
 xreplica_row_load1 replica_predecode VSS replica_row_load1 VDD_TIMER VSS decoder_row
 xreplica_row_load2 replica_predecode VSS replica_row_load2 VDD_TIMER VSS decoder_row
-xreplica_row_load3 replica_predecode VSS replica_row_load3 VDD_TIMER VSS decoder_row
 
-* Replica wordline, one row of cells and its wire
+* Replica wordline, a quarter of a row's cells and wire
 xreplica_cell0 replica_wordline VDD_TIMER VSS decoder_replica_cell
 xreplica_cell1 replica_wordline VDD_TIMER VSS decoder_replica_cell
 xreplica_cell2 replica_wordline VDD_TIMER VSS decoder_replica_cell
 xreplica_cell3 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell4 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell5 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell6 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell7 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell8 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell9 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell10 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell11 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell12 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell13 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell14 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell15 replica_wordline VDD_TIMER VSS decoder_replica_cell
-cw_replica_wordline replica_wordline VSS 4f
+cw_replica_wordline replica_wordline VSS 1f
 
 * Sense the replica wordline
 xreplica_sense replica_wordline replica_low VDD_TIMER VSS decoder_inverter
 
 * SE timer
-* Three minimum inverters after the sense put SE 307 ps (ff_hot) to 596 ps (ss_cold) behind the
-* wordline, for a data-line split of 78 mV (ss_hot) to 214 mV (ss_cold). The gates slow about twice
-* as much as the cell current from ff_hot to ss_cold, so the split is largest at ss_cold.
-xtimer0 replica_low timer0 VDD_TIMER VSS decoder_inverter
-xtimer1 timer0 timer1 VDD_TIMER VSS decoder_inverter
-xtimer2 timer1 timer_done VDD_TIMER VSS decoder_inverter
+xtimer0 replica_low timer_done VDD_TIMER VSS decoder_inverter
 
 * SE, held until the access clock falls
 xse_gate timer_done aclk permit se_b VDD_TIMER VSS decoder_nand3
-xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers of about 14 fF each and 4 fF of wire
+xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers and 4 fF of wire
 xse_p SE se_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * Access of a read or write
-xaccess_gate aclk EN access_b VDD VSS decoder_nand2
-xaccess_n access access_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives five gates and 2 fF of wire
-xaccess_p access access_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+* A read's access ends with the selects' stop. A write's lasts until the replica wordline has fallen, so
+* the write driver holds the bitline low while the wordline falls and its edge couples in.
+xaccess_read aclk EN select_stop_b access_read_b VDD VSS decoder_nand3
+xaccess_write WE EN aclk_hold access_write_b VDD VSS decoder_nand3
+xaccess_n1 access access_read_b access_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ NAND2 stack at four times the minimum, drives five gates and 2 fF of wire
+xaccess_n2 access_mid access_write_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xaccess_n1
+xaccess_p1 access access_read_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ raises the selects ahead of the wordline
+xaccess_p2 access access_write_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xaccess_p1
 cw_access access VSS 2f
 
 * Column selects
@@ -211,16 +250,18 @@ xselect2_p SEL2 select2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 xselect3_n SEL3 select3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xselect0_n
 xselect3_p SEL3 select3_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xselect0_p
 
-* Write pulse, held until the access clock falls
+* Write pulse
 xwrite_gate access WE wp_b VDD VSS decoder_nand2
 xwp_n WP wp_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four write-driver enables and 4 fF of wire, about 35 fF
 xwp_p WP wp_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
-* Precharge held off until the replica wordline has fallen
-xprecharge_keep aclk_b replica_low precharge_keep VDD VSS decoder_nand2
-xprecharge_gate precharge_keep EN pcb_b VDD VSS decoder_nand2
+* Bitline precharge off through the access and the write pulse
+xprecharge_gate EN aclk_hold WP pcb_b VDD VSS decoder_aoi21
 xpcb_n PCB pcb_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns 16 precharge cells back on, about 60 fF
 xpcb_p PCB pcb_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ releases the precharge ahead of the wordline
-xdpcb_n DPCB pcb_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four data-line precharges and 4 fF of wire, about 18 fF
-xdpcb_p DPCB pcb_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+
+* Data-line precharge off while the access clock is high and through the write pulse
+* It returns as soon as the access clock falls in a read, two gates before SE falls, so the data
+* lines are held when the amplifiers' reset couples into them.
+xdata_precharge_gate aclk_b en_b wp_b DPCB VDD VSS decoder_oai21
 .ends row_decoder

@@ -68,19 +68,19 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0
 * column muxes, sense amplifiers and output buffers, one a bit
 xmux0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 wp wd0_core dl0 dlb0 dpcb VDD_COLUMN VSS column_mux
 xsa0 dl0 dlb0 se rd_core tp0_0_core tp0_1_core tp0_2_core tp0_3_core tp0_4_core tn0_0_core tn0_1_core tn0_2_core tn0_3_core tn0_4_core out0 decision0 VDD_SENSE VSS sense_amp
-xbuf_q0 out0 VSS VSS VDD_OUTPUT VDD_OUTPUT Q0 sky130_fd_sc_hd__buf_4
+xbuf_q0 out0 VSS VSS VDD_OUTPUT VDD_OUTPUT Q0 sky130_fd_sc_hd__buf_2
 xbuf_dec0 decision0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY DEC0 sky130_fd_sc_hd__buf_2
 xmux1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 sel0 sel1 sel2 sel3 wp wd1_core dl1 dlb1 dpcb VDD_COLUMN VSS column_mux
 xsa1 dl1 dlb1 se rd_core tp1_0_core tp1_1_core tp1_2_core tp1_3_core tp1_4_core tn1_0_core tn1_1_core tn1_2_core tn1_3_core tn1_4_core out1 decision1 VDD_SENSE VSS sense_amp
-xbuf_q1 out1 VSS VSS VDD_OUTPUT VDD_OUTPUT Q1 sky130_fd_sc_hd__buf_4
+xbuf_q1 out1 VSS VSS VDD_OUTPUT VDD_OUTPUT Q1 sky130_fd_sc_hd__buf_2
 xbuf_dec1 decision1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY DEC1 sky130_fd_sc_hd__buf_2
 xmux2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 sel0 sel1 sel2 sel3 wp wd2_core dl2 dlb2 dpcb VDD_COLUMN VSS column_mux
 xsa2 dl2 dlb2 se rd_core tp2_0_core tp2_1_core tp2_2_core tp2_3_core tp2_4_core tn2_0_core tn2_1_core tn2_2_core tn2_3_core tn2_4_core out2 decision2 VDD_SENSE VSS sense_amp
-xbuf_q2 out2 VSS VSS VDD_OUTPUT VDD_OUTPUT Q2 sky130_fd_sc_hd__buf_4
+xbuf_q2 out2 VSS VSS VDD_OUTPUT VDD_OUTPUT Q2 sky130_fd_sc_hd__buf_2
 xbuf_dec2 decision2 VSS VSS VDD_BOUNDARY VDD_BOUNDARY DEC2 sky130_fd_sc_hd__buf_2
 xmux3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel2 sel3 wp wd3_core dl3 dlb3 dpcb VDD_COLUMN VSS column_mux
 xsa3 dl3 dlb3 se rd_core tp3_0_core tp3_1_core tp3_2_core tp3_3_core tp3_4_core tn3_0_core tn3_1_core tn3_2_core tn3_3_core tn3_4_core out3 decision3 VDD_SENSE VSS sense_amp
-xbuf_q3 out3 VSS VSS VDD_OUTPUT VDD_OUTPUT Q3 sky130_fd_sc_hd__buf_4
+xbuf_q3 out3 VSS VSS VDD_OUTPUT VDD_OUTPUT Q3 sky130_fd_sc_hd__buf_2
 xbuf_dec3 decision3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY DEC3 sky130_fd_sc_hd__buf_2
 
 * wire loads

@@ -86,7 +86,7 @@ def core_netlist():
         tn = " ".join(core(f"TN{bit}_{b}") for b in range(TRIM_BITS))
         lines.append(f"xmux{bit} {bl} {blb} {selects} wp {core(f'WD{bit}')} dl{bit} dlb{bit} dpcb VDD_COLUMN VSS column_mux")
         lines.append(f"xsa{bit} dl{bit} dlb{bit} se {core('RD')} {tp} {tn} out{bit} decision{bit} VDD_SENSE VSS sense_amp")
-        lines.append(kit("buf_4", f"xbuf_q{bit}", f"out{bit}", f"Q{bit}", "VDD_OUTPUT"))
+        lines.append(kit("buf_2", f"xbuf_q{bit}", f"out{bit}", f"Q{bit}", "VDD_OUTPUT"))
         lines.append(kit("buf_2", f"xbuf_dec{bit}", f"decision{bit}", f"DEC{bit}", "VDD_BOUNDARY"))
 
     lines += ["", "* wire loads"]
