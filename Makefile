@@ -52,7 +52,7 @@ test-own: test-python test-logic
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-$(LOGIC_TEST): tests/logic/reset_release_tb.sv $(RTL)
+$(LOGIC_TEST): tests/logic/reset_release_tb.sv rtl/tatsensecal_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -s reset_release_tb -o $@ $^
 

@@ -1,12 +1,12 @@
-"""Logic bench: the reset-release test of the logic in Icarus"""
+"""Logic bench: the reset test of the logic and its co-simulation wrapper in Icarus"""
 import os
 import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["tests/logic/reset_release_tb.sv", "rtl/reset_sync.sv", "rtl/clock_gate.sv",
-           "rtl/trim_search.sv", "rtl/cal_sequencer.sv", "rtl/tatsensecal_logic.sv"]
+SOURCES = ["tests/logic/reset_release_tb.sv", "rtl/tatsensecal_cosim.sv", "rtl/reset_sync.sv",
+           "rtl/clock_gate.sv", "rtl/trim_search.sv", "rtl/cal_sequencer.sv", "rtl/tatsensecal_logic.sv"]
 FIGURE = re.compile(r"^(failures|unknown_outputs) = (\d+)$")
 VERDICT = re.compile(r"^LOGIC TEST (PASS|FAIL)")
 
@@ -34,7 +34,7 @@ def main():
     directory = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "rtl")
     os.makedirs(directory, exist_ok=True)
     binary = os.path.join(directory, "reset_release_tb.vvp")
-    print("logic: compiling the reset-release test", file=sys.stderr)
+    print("logic: compiling the reset test", file=sys.stderr)
     subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "reset_release_tb", "-o", binary]
                    + [os.path.join(ROOT, source) for source in SOURCES], check=True)
     print("logic: running it", file=sys.stderr)

@@ -39,4 +39,10 @@ module tatsensecal_cosim (
 
     always @(in[18]) {out_high, out_low} = logic_out;
 
+    // Release the reset values as well, as soon as they appear while RST_N is
+    // low. The reference flip-flop does not toggle when its output is already
+    // low at the fall of RST_N, and the outputs would hold the access under
+    // way through the whole reset.
+    always @(in[1] or logic_out) if (!in[1]) {out_high, out_low} = logic_out;
+
 endmodule
