@@ -10,6 +10,12 @@ import check_log  # noqa: E402
 import patterns  # noqa: E402
 from rawfile import read_raw  # noqa: E402
 
+# supply sources of the read bench, one a block
+SUPPLIES = ("decoder", "timer", "array", "column", "sense", "boundary", "output")
+
+BITLINES = [f"xmacro.xcore.{side}{column}" for side in ("bl", "blb") for column in range(cf.COLUMNS)]
+DATALINES = [f"xmacro.xcore.{side}{bit}" for side in ("dl", "dlb") for bit in range(patterns.BITS)]
+
 
 def crossings(time, values, threshold, start, stop):
     """Times (s) where a trace crosses a threshold inside [start, stop], with their direction."""
@@ -31,6 +37,16 @@ def first_rise(vectors, name, threshold, start, stop):
     raise cf.MeasureError(f"{name} does not rise through {threshold:.3f} V in the window")
 
 
+def window_mask(vectors, start_ns, stop_ns):
+    """Time points from start_ns to stop_ns, which the run must cover whole."""
+    time = cf.trace(vectors, "time")
+    covered = time[0] <= start_ns * 1e-9 + 1e-12 and time[-1] >= stop_ns * 1e-9 - 1e-12
+    inside = (time >= start_ns * 1e-9) & (time <= stop_ns * 1e-9)
+    if not covered or inside.sum() < 2:
+        raise cf.MeasureError(f"{start_ns:g} to {stop_ns:g} ns is not simulated")
+    return inside
+
+
 def access_ns(vectors, access, vdd):
     """Wordline rise to the last output bit that changes in a read; None if no bit changes."""
     start, stop = (value * 1e-9 for value in cf.window(access.cycle))
@@ -48,32 +64,33 @@ def access_ns(vectors, access, vdd):
     return (latest - wordline) * 1e9
 
 
-# supply sources of the read bench, one a block
-SUPPLIES = ("decoder", "timer", "array", "column", "sense", "boundary", "output")
+def supply_energy_pj(vectors, access, vdd):
+    """Energy that each block's supply delivers over one access cycle."""
+    inside = window_mask(vectors, *cf.window(access.cycle))
+    time = cf.trace(vectors, "time")[inside]
+    energy = {}
+    for supply in SUPPLIES:
+        power = -vdd * cf.trace(vectors, f"i(v{supply})")[inside]
+        energy[supply] = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time))) * 1e12
+    return energy
 
 
-def energy_pj(vectors, access, vdd):
-    """Charge from every block's supply over the read cycle, times the supply voltage."""
-    start, stop = (value * 1e-9 for value in cf.window(access.cycle))
-    time = cf.trace(vectors, "time")
-    power = -vdd * sum(cf.trace(vectors, f"i(v{supply})") for supply in SUPPLIES)
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise cf.MeasureError("the read cycle is not simulated")
-    segment_time, segment_power = time[inside], power[inside]
-    charge = np.sum(0.5 * (segment_power[1:] + segment_power[:-1]) * np.diff(segment_time))
-    return float(charge) * 1e12
+def energy_figures(vectors, reads, vdd):
+    """Breakdown of the read that takes the most energy, and its total."""
+    breakdowns = [supply_energy_pj(vectors, access, vdd) for access in reads]
+    worst = max(breakdowns, key=lambda energy: sum(energy.values()))
+    figures = {f"energy_{supply}_pj": worst[supply] for supply in SUPPLIES}
+    figures["energy_pj"] = sum(worst.values())
+    return figures
 
 
-def differential_mv(vectors, access, vdd, positive, negative):
-    """Smallest split over the word's bits when SE rises."""
+def splits_mv(vectors, access, vdd, positive, negative):
+    """Split of every bit of the word when SE rises."""
     start, stop = (value * 1e-9 for value in cf.window(access.cycle))
     moment = first_rise(vectors, "xmacro.xcore.se", vdd / 2, start, stop) * 1e9
-    splits = []
-    for bit in range(patterns.BITS):
-        splits.append(abs(cf.sample(vectors, positive(bit, access), moment)
-                          - cf.sample(vectors, negative(bit, access), moment)))
-    return 1000.0 * min(splits)
+    return [1000.0 * abs(cf.sample(vectors, positive(bit, access), moment)
+                         - cf.sample(vectors, negative(bit, access), moment))
+            for bit in range(patterns.BITS)]
 
 
 def bitline(side):
@@ -86,6 +103,31 @@ def dataline(side):
     def name(bit, access):
         return f"xmacro.xcore.{side}{bit}"
     return name
+
+
+def line_extremes_v(vectors, start_ns):
+    """Highest and lowest level of any bitline or data line from start_ns to the end of the run."""
+    stop_ns = float(cf.trace(vectors, "time")[-1]) * 1e9
+    inside = window_mask(vectors, start_ns, stop_ns)
+    highest = max(float(cf.trace(vectors, name)[inside].max()) for name in BITLINES + DATALINES)
+    lowest = min(float(cf.trace(vectors, name)[inside].min()) for name in BITLINES + DATALINES)
+    return highest, lowest
+
+
+def half_selected_swing_mv(vectors, access):
+    """Largest drop, within a read cycle, of a bitline in a column that the mux leaves unselected."""
+    start, stop = cf.window(access.cycle)
+    inside = window_mask(vectors, start, stop)
+    selected = patterns.word_column(access.address)
+    worst = 0.0
+    for column in range(cf.COLUMNS):
+        if column % patterns.COLUMNS_PER_BIT == selected:
+            continue
+        for side in ("bl", "blb"):
+            name = f"xmacro.xcore.{side}{column}"
+            drop = cf.sample(vectors, name, start) - float(cf.trace(vectors, name)[inside].min())
+            worst = max(worst, drop)
+    return 1000.0 * worst
 
 
 def q_changes_before(vectors, cycle, vdd):
@@ -110,18 +152,34 @@ def measure(directory, vdd, accesses):
         raise cf.MeasureError(f"{len(mid_rail)} storage nodes at mid-rail, first {name} at {start} ns")
 
     reads = [access for access in accesses if access.operation == "read"]
-    times = [access_ns(vectors, access, vdd) for access in reads]
-    if times[-1] is None:
-        raise cf.MeasureError("the last read, of data opposite to the one before, changes no output")
-    last = reads[-1]
-    return {
-        "access_ns": max(value for value in times if value is not None),
-        "energy_pj": energy_pj(vectors, last, vdd),
-        "dv_bl_mv": differential_mv(vectors, last, vdd, bitline("bl"), bitline("blb")),
-        "dv_dl_mv": differential_mv(vectors, last, vdd, dataline("dl"), dataline("dlb")),
+    times = [value for value in (access_ns(vectors, access, vdd) for access in reads) if value is not None]
+    if not times:
+        raise cf.MeasureError("no read changes an output")
+
+    bitline_splits = [split for access in reads
+                      for split in splits_mv(vectors, access, vdd, bitline("bl"), bitline("blb"))]
+    dataline_splits = [split for access in reads
+                       for split in splits_mv(vectors, access, vdd, dataline("dl"), dataline("dlb"))]
+
+    first_access = min(access.cycle for access in accesses)
+    highest, lowest = line_extremes_v(vectors, cf.window(first_access)[0])
+
+    figures = {"access_ns": max(times)}
+    figures.update(energy_figures(vectors, reads, vdd))
+    figures.update({
+        "dv_bl_mv": min(bitline_splits),
+        "dv_dl_mv": min(dataline_splits),
+        "dv_dl_max_mv": max(dataline_splits),
+        "half_selected_swing_mv": max(half_selected_swing_mv(vectors, access) for access in reads),
+        "line_high_v": highest,
+        "line_low_v": lowest,
+        "line_above_vdd_mv": 1000.0 * (highest - vdd),
+        "line_low_mv": 1000.0 * lowest,
         "bit_errors": cf.bit_errors(vectors, accesses, vdd),
+        "cell_errors": cf.cell_errors(vectors, accesses, vdd),
         "q_changes_before_reads": q_changes_before(vectors, reads[0].cycle, vdd),
-    }
+    })
+    return figures
 
 
 def main():

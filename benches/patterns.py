@@ -36,6 +36,10 @@ def word_column(address):
     return address & 3
 
 
+def word_address(row, column):
+    return (row << 2) | column
+
+
 def checkerboard_word(address):
     """Every bit of a word sits in a column of the same parity, so the word is all ones or all zeros."""
     return 0xF if (word_row(address) + word_column(address)) % 2 == 0 else 0x0
@@ -62,15 +66,27 @@ def function_sequence():
 
 
 def read_sequence():
-    """Two writes of opposite data in one column on adjacent rows, then both read back."""
-    first, second = 0, 4          # row 0 and row 1, column 0
-    cycle = FIRST_ACCESS_CYCLE
-    return [
-        Access(cycle, "write", first, 0xF),
-        Access(cycle + 1, "write", second, 0x0),
-        Access(cycle + 2, "read", first, 0xF),
-        Access(cycle + 3, "read", second, 0x0),
+    """Mixed words in the four columns of row 0 and in two rows of columns 0 and 1, written, then read.
+
+    Row 1, column 0 is written last, so the first read follows a write of the opposite word in
+    the same column on the adjacent row. In this read order every Q bit rises and falls.
+    """
+    words = [
+        (0, 0, 0x5),
+        (0, 1, 0x1),
+        (0, 2, 0x2),
+        (0, 3, 0x4),
+        (1, 1, 0x8),
+        (1, 0, 0xA),
     ]
+    reads = [words[0], words[5], words[1], words[2], words[3], words[4]]
+    accesses = []
+    cycle = FIRST_ACCESS_CYCLE
+    for operation, order in (("write", words), ("read", reads)):
+        for row, column, data in order:
+            accesses.append(Access(cycle, operation, word_address(row, column), data))
+            cycle += 1
+    return accesses
 
 
 def standby_sequence():

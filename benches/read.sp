@@ -45,8 +45,8 @@ cwire_ready READY 0 5f
 .save v(xmacro.xcore.wl12) v(xmacro.xcore.wl13) v(xmacro.xcore.wl14) v(xmacro.xcore.wl15)
 
 .control
-* run to the rising edge after the second read (stop_ns in the stimulus)
-tran 0.5n 290n
+* run to the rising edge after the last read (stop_ns in the stimulus)
+tran 0.5n 365n
 write read.raw
 .endc
 

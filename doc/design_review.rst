@@ -26,8 +26,8 @@ and "pending" means the item stands in ``signoff/pending``.
        logic's outputs settle. The logic's outputs in ngspice are released by
        a kit flip-flop clocked with them, so they lag CLK by its
        clock-to-output at each corner.
-     - function (``wordlines_high_max``, ``selects_high_max``) at every
-       corner; decoder bench (``access_margin_ps``) at the five corners,
+     - row ``wordlines_high`` (function bench) at every corner, with
+       ``selects_high_max`` printed beside it; decoder bench (``access_margin_ps``) at the five corners,
        outside CI
    * - R2
      - Write, then read of the other row in the same column: a write driver
@@ -35,9 +35,9 @@ and "pending" means the item stands in ``signoff/pending``.
      - serious
      - The write pulse WP (write and access clock) enables the driver and
        the NMOS pass gates. Wordline and WP fall before PCB.
-     - read bench (write then read of opposite data in one column) at tt,
-       ss_cold and ss_hot; standby bench entered right after a write. The
-       sf_hot run of the read bench is not made.
+     - read bench (write then read of opposite data in one column), rows
+       ``read_bit_errors`` and ``read_cell_errors`` at every corner; standby
+       bench entered right after a write
    * - R3
      - Trim step with the input gates at VDD and a switch as tail: Id/gm of
        0.4 to 0.7 V makes one unit worth 11 to 17 mV.
@@ -95,8 +95,8 @@ and "pending" means the item stands in ``signoff/pending``.
        before SE.
      - serious
      - Access device 0.42/2.0 (12 to 26 uA), replica timer.
-     - read bench prints ``dv_bl_mv`` and ``dv_dl_mv`` at tt, ss_cold and
-       ss_hot
+     - rows ``read_dv_dl_min`` at every corner and ``read_dv_dl_max`` at
+       tt; the read bench also prints ``dv_bl_mv``
    * - R11
      - After a write the precharge cannot restore a full-swing bitline in the
        low phase at ss_cold.
@@ -108,7 +108,8 @@ and "pending" means the item stands in ``signoff/pending``.
      - minor
      - The output latch loads only when RD is high; a separate decision
        latch feeds the searches.
-     - read bench ``q_changes_before_reads``
+     - row ``read_q_hold`` (read bench ``q_changes_before_reads``) at every
+       corner
    * - R13
      - Trim range compresses at full code and with low MIM.
      - minor
@@ -176,3 +177,66 @@ and "pending" means the item stands in ``signoff/pending``.
      - A decision latch (DEC) with balanced loading loads at every firing and
        holds until the next; it reaches the logic through a kit buffer.
      - sense bench (DEC after every firing, RD high and low)
+
+The cases D4 to D8 below come from a review of the design as first built and
+from the read bench's waveforms at tt, ss_cold and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - Every checkerboard word is 0x0 or 0xF, so a swapped or reversed
+       write-data, Q or column-select bus leaves every bench at zero errors.
+     - serious
+     - The read sequence writes 0x5, 0x1, 0x2 and 0x4 into the four columns
+       of row 0 and 0x8 and 0xA into row 1, and reads them back. The bench
+       counts bits read wrong and cells that differ from the words written.
+     - rows ``read_bit_errors`` and ``read_cell_errors`` at every corner;
+       ``tests/test_check_read.py`` (six swapped or reversed buses on an
+       ideal macro); one read bench run at tt with write-data bits 1 and 2
+       swapped in the core, outside CI (8 bit errors, 8 cell errors,
+       schematic)
+   * - D5
+     - RST_N falls during an access while the reference flip-flop's output
+       is low, so the wrapper's outputs freeze and the access repeats
+       through the reset.
+     - minor
+     - The wrapper also passes the logic's outputs through while RST_N is
+       low.
+     - ``tests/logic/reset_release_tb.sv`` in Icarus, around the wrapper:
+       RST_N low for three cycles from the middle of a read and of a write,
+       with the flip-flop's output high and low
+   * - D6
+     - Sense-amplifier kickback drags the data lines and selected bitlines
+       down after SE, and lifts the data lines above the supply when SE
+       falls.
+     - serious
+     - Column read gates that close when SE fires, a smaller input pair and
+       a data-line precharge held on while the integration nodes reset. Not
+       built yet.
+     - rows ``line_high`` and ``line_low`` (read bench, every bitline and
+       data line from the first access on) at every corner, pending;
+       energy breakdown by supply domain
+   * - D7
+     - The 12 half-selected columns of the accessed row swing over 1 V,
+       because the wordline stays high until SE.
+     - serious
+     - A lighter data-line load and a timer set for the smaller
+       differential. Not built yet.
+     - read bench ``half_selected_swing_mv``, printed beside the energy
+   * - D8
+     - Wordline edges couple through the long access devices and push the
+       bitlines above the supply and below ground. The energy of a read
+       depends on its data, and only the last read was reported.
+     - serious
+     - A shorter access device with the cell ratio kept by the pull-down.
+       Not built yet. ``energy_pj`` is the largest over six reads in which
+       every Q bit rises and falls.
+     - rows ``line_high`` and ``line_low`` at every corner, pending; row
+       ``read_energy``

@@ -78,11 +78,47 @@ amplifier to 40 or 20 mV. The kit's device already carries a ``delvto`` of
 about 22 and 2 mV and the codes came out as 11, -1, -11 and 1. The bench now
 reads the kit's value and adds the shift to it.
 
+Logic outputs frozen by a reset during an access
+------------------------------------------------
+
+The wrapper released the logic's outputs only when the reference flip-flop
+toggled. RST_N clears that flip-flop, so when its output was already low at
+the fall of RST_N it stayed still until the release, and EN, RD, WE and the
+codes held the access under way through the whole reset. The reset test in
+Icarus, with RST_N falling in the middle of a read and of a write, failed 32
+checks in the two cases with the flip-flop's output low. The wrapper now
+also passes the logic's outputs through whenever they change while RST_N is
+low, and the test passes in all four cases.
+
 Read energy above its limit
 ---------------------------
 
-A read at tt draws 4.15 pJ from the supply (read bench, logic left out),
-against the 3 pJ limit. By estimate, the row wordline and the replica
-wordline, each loaded by sixteen 0.42/2.0 access gate pairs, take about
-0.9 pJ, and the eight 25 fF integration nodes, which discharge fully in
-every firing, about 0.65 pJ. It is still open.
+The read that takes the most energy at tt, the first of the read bench's six
+(Q rising on bits 0 and 2), draws 4.27 pJ from the supply (read bench,
+schematic, logic left out), against the 3 pJ limit. By supply domain it
+splits as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Domain
+     - Energy (pJ)
+   * - Sense amplifiers with trim arrays
+     - 1.55
+   * - Decoder, wordline drivers, selects, precharge and write-pulse drivers
+     - 1.03
+   * - Timer and SE driver
+     - 0.83
+   * - Array with precharge
+     - 0.44
+   * - Logic boundary cells
+     - 0.27
+   * - Output buffers
+     - 0.08
+   * - Column mux, write driver and data-line precharge
+     - 0.08
+
+The row wordline and the replica wordline, each loaded by sixteen 0.42/2.0
+access gate pairs, and the eight 25 fF integration nodes, which discharge
+fully in every firing, lead. The 12 half-selected columns swing 1.23 V,
+because the wordline stays high until SE. It is still open.

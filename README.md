@@ -64,16 +64,35 @@ flip-flop and the core's input buffers).
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Bit errors of 272 | 0 at tt, ss_cold, ss_hot, ff_hot and sf_hot | 0 | function bench at each corner |
-| Wordlines and column selects high at once, most | 1 and 1 at every corner | | function bench at each corner |
-| Read access, wordline to Q | 2.08 ns (ss_cold), 2.25 ns (ss_hot), 1.44 ns (tt) | 5 ns at the slow corners, 3 ns stretch | read bench |
-| Read energy | 4.15 pJ at tt, logic left out (not met) | 3 pJ | read bench at tt |
-| Bitline and data-line differential at SE | 195 and 141 mV (tt), 293 and 217 mV (ss_cold), 120 and 88 mV (ss_hot) | | read bench |
+| Wordlines and column selects high at once, most | 1 and 1 at every corner | 1 wordline (own row) | function bench at each corner |
+| Bit errors and cell errors of the read sequence (six mixed words) | 0 and 0 at every corner | 0 (own rows) | read bench at each corner |
+| Q transitions through calibration and writes | 0 at every corner | 0 (own row) | read bench at each corner |
+| Read access, wordline to Q | 2.07 ns (ss_cold), 2.25 ns (ss_hot), 1.44 ns (tt) | 5 ns at the slow corners, 3 ns stretch | read bench |
+| Read energy, largest of six reads | 4.27 pJ at tt, logic left out (not met) | 3 pJ | read bench at tt |
+| Bitline and data-line differential at SE, smallest | 195 and 140 mV (tt), 280 and 206 mV (ss_cold), 117 and 85 mV (ss_hot), 148 and 102 mV (ff_hot), 131 and 89 mV (sf_hot) | 40 mV on the data lines (own row) | read bench at each corner |
+| Data-line differential at SE, largest | 155 mV at tt (not met) | 120 mV (own row) | read bench at tt |
+| Bitlines and data lines, highest above vdd and lowest | 305 and -249 mV (tt), 225 and -250 mV (ss_cold), 203 and -191 mV (ss_hot), 328 and -226 mV (ff_hot), 249 and -189 mV (sf_hot), none met | 100 and -100 mV (own rows) | read bench at each corner |
+| Half-selected bitline swing, largest | 1227 mV (tt), 1404 mV (ss_cold), 837 mV (ss_hot), 1118 mV (ff_hot), 982 mV (sf_hot) | | read bench at each corner |
 | Read SNM, worst of 50 samples | 311 mV (sf_hot) to 414 mV (tt) | 80 mV | snm bench, 50 samples a corner |
 | Write margin, worst of 50 samples | 484 mV (ss_hot) to 593 mV (tt) | 200 mV (own row) | snm bench, 50 samples a corner |
 | Trim step, largest | 5.1 mV (ss_cold) to 7.9 mV (ff_hot) | 8 mV | offset bench, runs without samples |
 | Residual offset after trim, worst of 20 samples | 5.9 mV (tt, sample 10) | 8 mV | offset bench, 20 samples at every corner (CI run) |
 | Trim range left beyond the offset, worst of 20 samples | 31 mV (ff_hot) | 0 | offset bench, 20 samples at every corner (CI run) |
 | Standby leakage, logic left out | 62 nA at 27 C, 4.6 uA at 125 C | 200 nA, 5 uA stretch | standby bench at tt |
+
+The read bench takes each block's energy from its own supply source. At tt
+the largest read (the first, with Q rising on bits 0 and 2) splits as
+follows.
+
+| Supply domain | Energy (pJ) |
+|---|---|
+| VDD_SENSE | 1.55 |
+| VDD_DECODER | 1.03 |
+| VDD_TIMER | 0.83 |
+| VDD_ARRAY | 0.44 |
+| VDD_BOUNDARY | 0.27 |
+| VDD_OUTPUT | 0.08 |
+| VDD_COLUMN | 0.08 |
 
 `signoff/pending` lists every row that is not met yet with its best figure,
 and every part that is not built.
@@ -117,6 +136,8 @@ minutes a corner, and the sequence is kept whole. The whole CI run (`.ci/run` in
 
 ngspice's Icarus shim keeps each port in one 32-bit word, so the logic's
 co-simulation wrapper has two output ports, which the netlist reads as one
-vector (see `doc/failures.rst`). The design review and its coverage are in
+vector (see `doc/failures.rst`). The wrapper passes the logic's outputs on
+when the reference flip-flop toggles, and at once while RST_N is low, so a
+reset in the middle of an access ends it. The design review and its coverage are in
 `doc/design_review.rst`, and the conventions of the repository in
 `DEVELOPERS.md`.
