@@ -75,10 +75,10 @@ xout_rd rd_q 0 0 vdd vdd rd_out sky130_fd_sc_hd__buf_2
 xbuf_rd rd_out 0 0 vdd vdd rd sky130_fd_sc_hd__buf_2
 
 * Decoder under test
-xdecoder ra0 ra1 ra2 ra3 ca0 ca1 en we cal clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 se wp pcb dpcb vdd vdd 0 row_decoder
+xdecoder ra0 ra1 ra2 ra3 ca0 ca1 en we cal clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 se wp pcb0 pcb1 pcb2 pcb3 dpcb vdd vdd 0 row_decoder
 
 * Array with precharge
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 pcb vdd 0 array
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 pcb0 pcb1 pcb2 pcb3 vdd 0 array
 
 * Column muxes and sense amplifiers at trim code zero, with their output buffers
 xmux0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 wp wd dl0 dlb0 dpcb vdd 0 column_mux
@@ -110,7 +110,10 @@ cw_dec3 dec3 0 2f
 cw_se se 0 4f
 cw_wp wp 0 4f
 cw_dpcb dpcb 0 4f
-cw_pcb pcb 0 4f
+cw_pcb0 pcb0 0 4f
+cw_pcb1 pcb1 0 4f
+cw_pcb2 pcb2 0 4f
+cw_pcb3 pcb3 0 4f
 cw_sel0 sel0 0 4f
 cw_sel1 sel1 0 4f
 cw_sel2 sel2 0 4f
@@ -189,7 +192,7 @@ cw_sel3 sel3 0 4f
 + v(xarray.xr15c12.q)={vdd} v(xarray.xr15c12.qb)=0 v(xarray.xr15c13.q)=0 v(xarray.xr15c13.qb)={vdd} v(xarray.xr15c14.q)={vdd} v(xarray.xr15c14.qb)=0 v(xarray.xr15c15.q)=0 v(xarray.xr15c15.qb)={vdd}
 
 .control
-save vdd clk xdecoder.aclk se wp pcb dpcb sel0 sel1 sel2 sel3 dl0 dlb0 bl0 blb0 bl2 blb2
+save vdd clk xdecoder.aclk se wp pcb0 pcb1 pcb2 pcb3 dpcb sel0 sel1 sel2 sel3 dl0 dlb0 bl0 blb0 bl2 blb2
 save en we cal ra0 ra1 ra2 ra3 ca0 ca1
 save wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -255,7 +258,7 @@ meas tran wl_start1 when v(wl10)=$&low rise=1 td=$&clk1
 meas tran wl_top1 when v(wl10)=$&high rise=1 td=$&clk1
 meas tran wl_off1 when v(wl10)=$&half fall=1 td=$&clk1
 meas tran se_on1 when v(se)=$&half rise=1 td=$&clk1
-meas tran pcb_off1 when v(pcb)=$&half fall=1 td=$&clk1
+meas tran pcb_off1 when v(pcb2)=$&half fall=1 td=$&clk1
 meas tran sel_on1 when v(sel2)=$&half rise=1 td=$&clk1
 meas tran sel_off1 when v(sel2)=$&half fall=1 td=$&clk1
 let window1 = clk1 + 5n
@@ -270,7 +273,7 @@ meas tran wl_start2 when v(wl5)=$&low rise=1 td=$&clk2
 meas tran wl_top2 when v(wl5)=$&high rise=1 td=$&clk2
 meas tran wl_off2 when v(wl5)=$&half fall=1 td=$&clk2
 meas tran se_on2 when v(se)=$&half rise=1 td=$&clk2
-meas tran pcb_off2 when v(pcb)=$&half fall=1 td=$&clk2
+meas tran pcb_off2 when v(pcb0)=$&half fall=1 td=$&clk2
 meas tran sel_on2 when v(sel0)=$&half rise=1 td=$&clk2
 meas tran sel_off2 when v(sel0)=$&half fall=1 td=$&clk2
 meas tran dv_dl2 find dv_dl at=$&se_on2
@@ -279,7 +282,7 @@ meas tran dv_bl2 find dv_bl0 at=$&se_on2
 * Write of 0 to row 5 column 0
 meas tran wl_off3 when v(wl5)=$&half fall=1 td=$&clk3
 meas tran wp_off3 when v(wp)=$&half fall=1 td=$&clk3
-meas tran pcb_off3 when v(pcb)=$&half fall=1 td=$&clk3
+meas tran pcb_off3 when v(pcb0)=$&half fall=1 td=$&clk3
 let window3 = clk3 + 5n
 meas tran se_write_peak max v(se) from=$&clk3 to=$&window3
 
@@ -289,7 +292,7 @@ meas tran wl_start4 when v(wl5)=$&low rise=1 td=$&clk4
 meas tran wl_top4 when v(wl5)=$&high rise=1 td=$&clk4
 meas tran wl_off4 when v(wl5)=$&half fall=1 td=$&clk4
 meas tran se_on4 when v(se)=$&half rise=1 td=$&clk4
-meas tran pcb_off4 when v(pcb)=$&half fall=1 td=$&clk4
+meas tran pcb_off4 when v(pcb0)=$&half fall=1 td=$&clk4
 meas tran sel_on4 when v(sel0)=$&half rise=1 td=$&clk4
 meas tran sel_off4 when v(sel0)=$&half fall=1 td=$&clk4
 meas tran dv_dl4 find dv_dl at=$&se_on4
@@ -316,7 +319,7 @@ let window5 = clk5 + 5n
 meas tran se_on5 when v(se)=$&half rise=1 td=$&clk5
 meas tran cal_wl_peak max v(wl5) from=$&clk5 to=$&window5
 meas tran cal_sel_peak max v(sel0) from=$&clk5 to=$&window5
-meas tran cal_pcb_peak max v(pcb) from=$&clk5 to=$&window5
+meas tran cal_pcb_peak max v(pcb0) from=$&clk5 to=$&window5
 meas tran cal_dpcb_peak max v(dpcb) from=$&clk5 to=$&window5
 
 * Wordlines and selects above vdd/2 at one time
@@ -384,12 +387,11 @@ let dv_dl_max_mv = 1000*dv_dl_most
 let dv_bl_mv = 1000*dv_bl_least
 let read_errors = (dv_dl1 gt 0) + (dv_dl2 lt 0) + (dv_dl4 gt 0)
 
-* Wordline and write pulse fall before the precharge returns
+* A write's wordline and write pulse fall before its column's precharge returns
+* A read returns its column's precharge with the select, after the bitlines are cut from the data lines
 let wl_fall_to_pcb = pcb_off3 - wp_off3
-foreach access 1 2 3 4
-  if pcb_off$access - wl_off$access < wl_fall_to_pcb
-    let wl_fall_to_pcb = pcb_off$access - wl_off$access
-  end
+if pcb_off3 - wl_off3 < wl_fall_to_pcb
+  let wl_fall_to_pcb = pcb_off3 - wl_off3
 end
 let wl_fall_to_pcb_ps = 1e12*wl_fall_to_pcb
 

@@ -1,7 +1,7 @@
 * 16 x 16 array
 * Written by tools/make_array.py; edit the script, not this file.
 
-.subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 PCB VDD VSS
+.subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 PCB0 PCB1 PCB2 PCB3 VDD VSS
 * cells
 xr0c0 BL0 BLB0 WL0 VDD VSS bitcell
 xr0c1 BL1 BLB1 WL0 VDD VSS bitcell
@@ -259,23 +259,23 @@ xr15c12 BL12 BLB12 WL15 VDD VSS bitcell
 xr15c13 BL13 BLB13 WL15 VDD VSS bitcell
 xr15c14 BL14 BLB14 WL15 VDD VSS bitcell
 xr15c15 BL15 BLB15 WL15 VDD VSS bitcell
-* precharge and equalizer, one a column
-xpre0 BL0 BLB0 PCB VDD precharge
-xpre1 BL1 BLB1 PCB VDD precharge
-xpre2 BL2 BLB2 PCB VDD precharge
-xpre3 BL3 BLB3 PCB VDD precharge
-xpre4 BL4 BLB4 PCB VDD precharge
-xpre5 BL5 BLB5 PCB VDD precharge
-xpre6 BL6 BLB6 PCB VDD precharge
-xpre7 BL7 BLB7 PCB VDD precharge
-xpre8 BL8 BLB8 PCB VDD precharge
-xpre9 BL9 BLB9 PCB VDD precharge
-xpre10 BL10 BLB10 PCB VDD precharge
-xpre11 BL11 BLB11 PCB VDD precharge
-xpre12 BL12 BLB12 PCB VDD precharge
-xpre13 BL13 BLB13 PCB VDD precharge
-xpre14 BL14 BLB14 PCB VDD precharge
-xpre15 BL15 BLB15 PCB VDD precharge
+* precharge and equalizer, one a column, each mux position on its own precharge line
+xpre0 BL0 BLB0 PCB0 VDD precharge
+xpre1 BL1 BLB1 PCB1 VDD precharge
+xpre2 BL2 BLB2 PCB2 VDD precharge
+xpre3 BL3 BLB3 PCB3 VDD precharge
+xpre4 BL4 BLB4 PCB0 VDD precharge
+xpre5 BL5 BLB5 PCB1 VDD precharge
+xpre6 BL6 BLB6 PCB2 VDD precharge
+xpre7 BL7 BLB7 PCB3 VDD precharge
+xpre8 BL8 BLB8 PCB0 VDD precharge
+xpre9 BL9 BLB9 PCB1 VDD precharge
+xpre10 BL10 BLB10 PCB2 VDD precharge
+xpre11 BL11 BLB11 PCB3 VDD precharge
+xpre12 BL12 BLB12 PCB0 VDD precharge
+xpre13 BL13 BLB13 PCB1 VDD precharge
+xpre14 BL14 BLB14 PCB2 VDD precharge
+xpre15 BL15 BLB15 PCB3 VDD precharge
 * wire loads, 0.25 fF a cell along a wordline, 0.3 fF a cell along a bitline
 cwl0 WL0 VSS 4.00f
 cwl1 WL1 VSS 4.00f

@@ -84,11 +84,11 @@ xdrive_p WL wlb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 
 * Gate load of one row's cells for the replica wordline
 .subckt decoder_replica_cell WL VDD VSS
-xon VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the access device that conducts, its channel inverted
-xoff VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the access device on the high node, its channel off
+xon VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the access device that conducts, its channel inverted
+xoff VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the access device on the high node, its channel off
 .ends decoder_replica_cell
 
-.subckt row_decoder RA0 RA1 RA2 RA3 CA0 CA1 EN WE CAL CLK WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SEL0 SEL1 SEL2 SEL3 SE WP PCB DPCB VDD VDD_TIMER VSS
+.subckt row_decoder RA0 RA1 RA2 RA3 CA0 CA1 EN WE CAL CLK WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SEL0 SEL1 SEL2 SEL3 SE WP PCB0 PCB1 PCB2 PCB3 DPCB VDD VDD_TIMER VSS
 
 * Delay CLK past the logic's settling
 * The access clock rises after the logic's outputs have settled, with a clock-tree buffer ahead of
@@ -121,13 +121,17 @@ xrun en_b cal_b run VDD VSS decoder_nand2
 xread_permit EN WE permit VDD VSS decoder_nand2
 
 * Stop a read's wordline and selects when SE fires
-* The wordline's stop is taken from the replica predecode line and the selects' from the replica
-* wordline, so that each falls about when SE rises through its own path. A write is never stopped.
-xstop replica_predecode permit stop_b VDD VSS decoder_nand2
-xselect_stop replica_wordline permit select_stop_b VDD VSS decoder_nand2
+* The wordline's stop is taken from the replica enable and the selects' from the replica predecode
+* line, so that each falls about when SE rises through its own path. A write is never stopped.
+xstop replica_enable permit stop_b VDD VSS decoder_nand2
+xselect_stop replica_predecode permit select_stop_b VDD VSS decoder_nand2
 
 * Hold the access clock until the replica wordline has fallen
-xhold aclk_b replica_low aclk_hold VDD VSS decoder_nand2
+* Two more inverters after the replica's sense keep a write's select, write pulse and precharge
+* past the real wordline's fall.
+xreplica_high replica_low replica_high VDD VSS decoder_inverter
+xreplica_low_late replica_high replica_low_late VDD VSS decoder_inverter
+xhold aclk_b replica_low_late aclk_hold VDD VSS decoder_nand2
 
 * Wordline enable, ended by the read stop
 xwordline_enable_gate aclk EN stop_b wordline_enable_b VDD VSS decoder_nand3
@@ -217,11 +221,8 @@ cw_replica_wordline replica_wordline VSS 1f
 * Sense the replica wordline
 xreplica_sense replica_wordline replica_low VDD_TIMER VSS decoder_inverter
 
-* SE timer
-xtimer0 replica_low timer_done VDD_TIMER VSS decoder_inverter
-
-* SE, held until the access clock falls
-xse_gate timer_done aclk permit se_b VDD_TIMER VSS decoder_nand3
+* SE, fired by the replica wordline and held until the access clock falls
+xse_gate replica_wordline aclk permit se_b VDD_TIMER VSS decoder_nand3
 xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers and 4 fF of wire
 xse_p SE se_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
@@ -250,18 +251,36 @@ xselect2_p SEL2 select2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 xselect3_n SEL3 select3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xselect0_n
 xselect3_p SEL3 select3_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xselect0_p
 
-* Write pulse
-xwrite_gate access WE wp_b VDD VSS decoder_nand2
-xwp_n WP wp_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four write-driver enables and 4 fF of wire, about 35 fF
-xwp_p WP wp_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+* Write pulse, from the write's access term so it falls two gates before the column's precharge returns
+xwp_n WP access_write_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four write-driver enables and 4 fF of wire, about 35 fF
+xwp_p WP access_write_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
-* Bitline precharge off through the access and the write pulse
-xprecharge_gate EN aclk_hold WP pcb_b VDD VSS decoder_aoi21
-xpcb_n PCB pcb_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns 16 precharge cells back on, about 60 fF
-xpcb_p PCB pcb_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ releases the precharge ahead of the wordline
+* Bitline precharge, one line for each mux position
+* In a read only the selected column floats, from just before its select rises until SE, and the
+* other twelve stay precharged. In a write the other columns float from the replica wordline's rise,
+* so the wordline's rising edge couples into held bitlines, and precharge again from the access
+* clock's fall, before the wordline falls, so its falling edge couples into bitlines that are held.
+xwrite_permit permit write_enabled VDD VSS decoder_inverter
+xwrite_float_gate aclk write_enabled replica_high write_float_b VDD VSS decoder_nand3
+xpcb0_n1 PCB0 select0_b pcb0_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ NAND2 stack, lowers four precharge cells and 4 fF of wire, about 14 fF
+xpcb0_n2 pcb0_mid write_float_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xpcb0_n1
+xpcb0_p1 PCB0 select0_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ releases the selected column's precharge with its select
+xpcb0_p2 PCB0 write_float_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpcb0_p1
+xpcb1_n1 PCB1 select1_b pcb1_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ NAND2 stack, lowers four precharge cells and 4 fF of wire, about 14 fF
+xpcb1_n2 pcb1_mid write_float_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xpcb1_n1
+xpcb1_p1 PCB1 select1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ releases the selected column's precharge with its select
+xpcb1_p2 PCB1 write_float_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpcb1_p1
+xpcb2_n1 PCB2 select2_b pcb2_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ NAND2 stack, lowers four precharge cells and 4 fF of wire, about 14 fF
+xpcb2_n2 pcb2_mid write_float_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xpcb2_n1
+xpcb2_p1 PCB2 select2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ releases the selected column's precharge with its select
+xpcb2_p2 PCB2 write_float_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpcb2_p1
+xpcb3_n1 PCB3 select3_b pcb3_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ NAND2 stack, lowers four precharge cells and 4 fF of wire, about 14 fF
+xpcb3_n2 pcb3_mid write_float_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xpcb3_n1
+xpcb3_p1 PCB3 select3_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ releases the selected column's precharge with its select
+xpcb3_p2 PCB3 write_float_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xpcb3_p1
 
 * Data-line precharge off while the access clock is high and through the write pulse
 * It returns as soon as the access clock falls in a read, two gates before SE falls, so the data
 * lines are held when the amplifiers' reset couples into them.
-xdata_precharge_gate aclk_b en_b wp_b DPCB VDD VSS decoder_oai21
+xdata_precharge_gate aclk_b en_b access_write_b DPCB VDD VSS decoder_oai21
 .ends row_decoder

@@ -60,10 +60,10 @@ xbuf_tn3_3 TN3_3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY tn3_3_core sky130_fd_sc_hd__b
 xbuf_tn3_4 TN3_4 VSS VSS VDD_BOUNDARY VDD_BOUNDARY tn3_4_core sky130_fd_sc_hd__buf_1
 
 * row decoder, timer and write pulse
-xdecoder ra0_core ra1_core ra2_core ra3_core ca0_core ca1_core en_core we_core cal_core CLK wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 se wp pcb dpcb VDD_DECODER VDD_TIMER VSS row_decoder
+xdecoder ra0_core ra1_core ra2_core ra3_core ca0_core ca1_core en_core we_core cal_core CLK wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 se wp pcb0 pcb1 pcb2 pcb3 dpcb VDD_DECODER VDD_TIMER VSS row_decoder
 
 * array with precharge
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 pcb VDD_ARRAY VSS array
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 pcb0 pcb1 pcb2 pcb3 VDD_ARRAY VSS array
 
 * column muxes, sense amplifiers and output buffers, one a bit
 xmux0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3 wp wd0_core dl0 dlb0 dpcb VDD_COLUMN VSS column_mux
@@ -87,7 +87,10 @@ xbuf_dec3 decision3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY DEC3 sky130_fd_sc_hd__buf_
 cw_se se VSS 4.0f
 cw_wp wp VSS 4.0f
 cw_dpcb dpcb VSS 4.0f
-cw_pcb pcb VSS 4.0f
+cw_pcb0 pcb0 VSS 4.0f
+cw_pcb1 pcb1 VSS 4.0f
+cw_pcb2 pcb2 VSS 4.0f
+cw_pcb3 pcb3 VSS 4.0f
 cw_rd rd_core VSS 4.0f
 cw_sel0 sel0 VSS 4.0f
 cw_sel1 sel1 VSS 4.0f

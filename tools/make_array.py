@@ -5,6 +5,7 @@ import sys
 
 ROWS = 16
 COLUMNS = 16
+MUX = 4
 WORDLINE_FF_PER_CELL = 0.25
 BITLINE_FF_PER_CELL = 0.30
 
@@ -25,7 +26,7 @@ def array_netlist():
         "* 16 x 16 array",
         "* Written by tools/make_array.py; edit the script, not this file.",
         "",
-        f".subckt array {wordlines} {bitlines} {complements} PCB VDD VSS",
+        f".subckt array {wordlines} {bitlines} {complements} PCB0 PCB1 PCB2 PCB3 VDD VSS",
     ]
 
     lines.append("* cells")
@@ -33,9 +34,9 @@ def array_netlist():
         for column in range(COLUMNS):
             lines.append(f"xr{row}c{column} BL{column} BLB{column} WL{row} VDD VSS bitcell")
 
-    lines.append("* precharge and equalizer, one a column")
+    lines.append("* precharge and equalizer, one a column, each mux position on its own precharge line")
     for column in range(COLUMNS):
-        lines.append(f"xpre{column} BL{column} BLB{column} PCB VDD precharge")
+        lines.append(f"xpre{column} BL{column} BLB{column} PCB{column % MUX} VDD precharge")
 
     lines.append(f"* wire loads, {WORDLINE_FF_PER_CELL} fF a cell along a wordline,"
                  f" {BITLINE_FF_PER_CELL} fF a cell along a bitline")

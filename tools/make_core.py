@@ -15,7 +15,7 @@ WIRE_FF = {
     "wp": 4.0,      # across four muxes
     "sel": 4.0,     # each select, across four muxes
     "dpcb": 4.0,
-    "pcb": 4.0,     # across sixteen columns
+    "pcb": 4.0,     # each precharge line, across the array to its four columns
     "rd": 4.0,
     "q": 2.0,       # amplifier output to its buffer
     "dl": 1.0,      # each data line, mux to amplifier
@@ -66,15 +66,16 @@ def core_netlist():
     bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
     complements = " ".join(f"blb{column}" for column in range(COLUMNS))
     selects = " ".join(f"sel{column}" for column in range(MUX))
+    precharges = " ".join(f"pcb{column}" for column in range(MUX))
 
     lines += [
         "",
         "* row decoder, timer and write pulse",
         f"xdecoder {' '.join(core(pin) for pin in ['RA0', 'RA1', 'RA2', 'RA3', 'CA0', 'CA1', 'EN', 'WE', 'CAL'])} "
-        f"CLK {wordlines} {selects} se wp pcb dpcb VDD_DECODER VDD_TIMER VSS row_decoder",
+        f"CLK {wordlines} {selects} se wp {precharges} dpcb VDD_DECODER VDD_TIMER VSS row_decoder",
         "",
         "* array with precharge",
-        f"xarray {wordlines} {bitlines} {complements} pcb VDD_ARRAY VSS array",
+        f"xarray {wordlines} {bitlines} {complements} {precharges} VDD_ARRAY VSS array",
         "",
         "* column muxes, sense amplifiers and output buffers, one a bit",
     ]
@@ -90,8 +91,10 @@ def core_netlist():
         lines.append(kit("buf_2", f"xbuf_dec{bit}", f"decision{bit}", f"DEC{bit}", "VDD_BOUNDARY"))
 
     lines += ["", "* wire loads"]
-    for net in ["se", "wp", "dpcb", "pcb"]:
+    for net in ["se", "wp", "dpcb"]:
         lines.append(f"cw_{net} {net} VSS {WIRE_FF[net]:.1f}f")
+    for column in range(MUX):
+        lines.append(f"cw_pcb{column} pcb{column} VSS {WIRE_FF['pcb']:.1f}f")
     lines.append(f"cw_rd {core('RD')} VSS {WIRE_FF['rd']:.1f}f")
     for column in range(MUX):
         lines.append(f"cw_sel{column} sel{column} VSS {WIRE_FF['sel']:.1f}f")
