@@ -8,19 +8,33 @@ RTL := rtl/reset_sync.sv rtl/clock_gate.sv rtl/trim_search.sv rtl/cal_sequencer.
 COSIM := build/rtl/tatsensecal_cosim.vvp
 LOGIC_TEST := build/rtl/reset_release_tb.vvp
 
+LAYOUT := build/layout/sense_amp.gds
+
 GENERATED := circuit/array.spice circuit/array.ic circuit/sram_core.spice benches/array_save.spice \
 	benches/function_stimulus.spice benches/read_stimulus.spice benches/standby_stimulus.spice
 
-.PHONY: all build generated typical test test-own test-python test-logic signoff clean
+.PHONY: all build generated layout figures typical test test-own test-python test-logic signoff clean
 
 all: build typical
 
-build: $(COSIM) generated
+build: $(COSIM) generated layout
 
 # logic for d_cosim, compiled from source
 $(COSIM): rtl/tatsensecal_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -s tatsensecal_cosim -o $@ $^
+
+# sense amplifier layout, drawn by a gdstk script
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sense_amp.py
+	$(PYTHON) layout/sense_amp.py $@
+
+# layout figure, committed; rebuilt on request only
+figures: doc/sense_amp_layout.png
+
+doc/sense_amp_layout.png: layout/plot_sense_amp.py $(LAYOUT)
+	klayout -zz -r layout/plot_sense_amp.py -rd gds=$(LAYOUT) -rd png=$@
 
 # netlists and stimulus that scripts write; committed, and rebuilt here to catch stale copies
 generated: $(GENERATED)
