@@ -1,6 +1,5 @@
 """Sense amplifier layout figure"""
 
-# Run in KLayout: klayout -zz -r layout/plot_sense_amp.py -rd gds=build/layout/sense_amp.gds -rd png=doc/sense_amp_layout.png
 import pya
 
 SIZE = 720
@@ -66,4 +65,5 @@ def main(gds, png):
     print(f"plot_sense_amp: wrote {png}")
 
 
-main(gds, png)  # noqa: F821 (set by klayout -rd)
+# klayout -rd sets gds and png
+main(gds, png)  # noqa: F821

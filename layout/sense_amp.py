@@ -79,7 +79,7 @@ BASE_SIDE = 2.1
 
 # Trim units of the INP side, one string per array column from the outside in, bottom row first.
 # 0b and 0t are the two series halves of bit 0, "." is a dummy; a ring of dummies is added around.
-UNITS = ["0b 0t . .", "1 2 2 .", "4 4 4 4", "3 3 3 3", "4 4 4 4"]
+UNITS = ["0t 0b . .", "1 2 2 .", "4 4 4 4", "3 3 3 3", "4 4 4 4"]
 UNIT_COUNT = {"0b": 1, "0t": 1, "1": 1, "2": 2, "3": 4, "4": 8}
 
 # Switch slices under the array: NMOS strip, PMOS strip, and the array column (0 is the outer dummy column)
@@ -93,11 +93,14 @@ SLICES = [
 ]
 
 # Amplifier slots, each an NMOS row part under a PMOS row part; a number is extra space in um before the
-# next strip. CENTRE is drawn as written, across the axis. HALF is the INP half from the axis outward, and
-# the INN half is its mirror image with every device replaced by its twin.
+# next strip. CENTRE is drawn as written, across the axis: the two NOR gates of the decision latch flank
+# the latch, each on the side of the decision that drives it. HALF is the INP half from the axis outward,
+# and the INN half is its mirror image with every device replaced by its twin.
 CENTRE = [
     ([["dummy", "input_p", "input_p", "input_n", "input_n", "dummy"]], [["latch_tail"]]),
+    ([["decb_nb", "decb_na"]], [["decb_pa", "decb_pb"]]),
     ([["dummy", "latch_np", "latch_nn", "dummy"]], [["dummy", "latch_pp", "latch_pn", "dummy"]]),
+    ([["dec_na", "dec_nb"]], [["dec_pb", "dec_pa"]]),
     ([["dummy", "input_n", "input_n", "input_p", "input_p", "dummy"]], [["latch_tail"]]),
 ]
 HALF = [
@@ -105,7 +108,6 @@ HALF = [
     ([["sense_pn"]], [["sense_pp"]]),
     ([["decide_pn"]], [["decide_pp"]]),
     ([["set_na", "set_nb"]], [["set_pa", "set_pb"]]),
-    ([["dec_nb", "dec_na"]], [["dec_pa", "dec_pb"]]),
     ([["out_na", "out_nb"]], [["out_pa", "out_pb"]]),
     ([["se_inv_n"]], []),
 ]
@@ -799,47 +801,65 @@ class Trim:
                     box(MET4, cx - 0.165, cy - 0.165, self.strip_x(column) + 0.15, cy + 0.165)
                     node_rows.setdefault(column, []).append(cy)
 
-        # base capacitor over the array, its top plate on the bars that join the node strips
+        # join the node strips with a bar between the two lowest rows; the strip that lands on the switches
+        # also climbs to the base capacitor, which sits over it above the array
+        join = snap(array_y + UNIT_SIDE + (ROW_PITCH - UNIT_SIDE - 0.5) / 2)
+        strips = {column: self.strip_x(column) for column in node_rows}
+        box(MET4, min(strips.values()) - 0.15, join - 0.15, max(strips.values()) + 0.15, join + 0.15)
         top_row = snap(array_y + (self.rows - 1) * ROW_PITCH)
-        bx = snap(self.centres[-3] + 1.25 - BASE_SIDE / 2)
+        bx = snap(self.node_x - BASE_SIDE / 2)
         by = snap(top_row + UNIT_SIDE + 1.9)
         box(CAPM, bx, by, bx + BASE_SIDE, by + BASE_SIDE)
         box(MET3, bx - 0.14, by - 0.5, bx + BASE_SIDE + 0.14, by + BASE_SIDE + 0.14)
-        bar = snap(by + BASE_SIDE / 2)
-        square(VIA3, bx + BASE_SIDE / 2, bar, 0.1)
-        via2(snap(bx + BASE_SIDE / 2), by - 0.29)
-        lanes.setdefault(("VSS", snap(bx + BASE_SIDE / 2)), []).append(by - 0.29)
-        strips = {column: self.strip_x(column) for column in node_rows}
-        box(MET4, min(strips.values()) - 0.15, bar - 0.25, max(strips.values()) + 0.15, bar + 0.25)
+        centre = snap(by + BASE_SIDE / 2)
+        square(VIA3, self.node_x, centre, 0.1)
+        square(MET4, self.node_x, centre, 0.2)
+        via2(self.node_x, by - 0.29)
+        lanes.setdefault(("VSS", self.node_x), []).append(by - 0.29)
         for column, levels in node_rows.items():
-            low = landing if strips[column] == self.node_x else min(levels)
-            box(MET4, strips[column] - 0.15, low - 0.165, strips[column] + 0.15, bar)
+            x = strips[column]
+            low, high = (landing, centre) if x == self.node_x else (join, max(levels))
+            box(MET4, x - 0.15, low - 0.165, x + 0.15, high + 0.165)
         via3(self.node_x, landing)
         via2(self.node_x, landing, landing=True)
         box(MET2, self.node_x - 0.1, node_level, self.node_x + 0.1, landing)
 
-        # lanes down from the bottom plates: VSS ends on its strap, shared plates on theirs
+        # lanes down from the bottom plates; shared plates join on their strap
         shared = {}
         for (net, x), levels in lanes.items():
             shared.setdefault(net, []).append(x)
-        box(MET1, self.centres[0] - 0.2, vss_strap - 0.13, self.centres[-1] + 0.2, vss_strap + 0.13)
         for (net, x), levels in lanes.items():
             if net == "VSS":
-                low = base + 0.17 if x == self.centres[0] else vss_strap
-                via1(x, low)
-                if x == self.centres[0]:
-                    via1(x, vss_strap)
-            elif x in outputs.get(net, []):
+                continue
+            if x in outputs.get(net, []):
                 low = self.pad_of(net, x)
             else:
                 low = net_strap
                 via1(x, net_strap)
-            box(MET2, x - 0.1, low, x + 0.1, max(levels))
+            box(MET2, x - 0.07, low, x + 0.07, max(levels))
         for net, xs in shared.items():
             if net != "VSS" and len(xs) > 1:
                 for x in xs:
                     via1(x, net_strap)
                 box(MET1, min(xs) - 0.13, net_strap - 0.13, max(xs) + 0.13, net_strap + 0.13)
+
+        # VSS plates feed a met2 bus along the top row and a met1 strap under the bottom row, so that no VSS
+        # lane runs beside a plate lane; the outer columns join the two and reach the switches' VSS rail
+        bus = snap(array_y + (self.rows - 1) * ROW_PITCH - 0.29)
+        box(MET2, self.centres[0] - 0.07, bus - 0.1, self.centres[-1] + 0.07, bus + 0.1)
+        box(MET1, self.centres[0] - 0.2, vss_strap - 0.13, self.centres[-1] + 0.2, vss_strap + 0.13)
+        for (net, x), levels in lanes.items():
+            if net != "VSS":
+                continue
+            upper = [y for y in levels if y > array_y] + [bus]
+            box(MET2, x - 0.07, min(upper), x + 0.07, max(upper))
+            if x in (self.centres[0], self.centres[-1]):
+                box(MET2, x - 0.07, vss_strap, x + 0.07, bus)
+            if min(levels) < array_y or x in (self.centres[0], self.centres[-1]):
+                box(MET2, x - 0.07, vss_strap, x + 0.07, min(levels))
+                via1(x, vss_strap)
+        box(MET2, self.centres[0] - 0.07, base + 0.17, self.centres[0] + 0.07, vss_strap)
+        via1(self.centres[0], base + 0.17)
         self.gate_pads = gate_pads
         return array_y
 

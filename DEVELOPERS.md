@@ -10,7 +10,8 @@ These notes hold the conventions of the repository. The README describes the mac
 | rtl/ | Synthesisable SystemVerilog of the logic, and the co-simulation wrapper that ngspice loads through d_cosim |
 | benches/ | ngspice decks and the Python that measures their results |
 | tools/ | Scripts that write tables, netlists and stimulus |
-| tests/ | Unit tests of the project's own measurements and logic (tests/cases holds inputs written here) |
+| layout/ | The gdstk script that draws the sense amplifier with its trim arrays, and the script that plots it |
+| tests/ | Unit tests of the project's own measurements and logic (tests/cases holds inputs written here), and the planted faults (tests/faults) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | Design review table, design failures, datasheet |
 

@@ -54,8 +54,9 @@ A read or write before READY is ignored and Q stays unchanged.
 ## Results
 
 Every figure below comes from the schematic, with junction areas and
-estimated wire loads. No block is drawn yet, so no figure comes from an
-extracted layout, and the read-path model is not built. The logic runs in
+estimated wire loads. The sense amplifier is drawn (see the next section), but
+the macro's benches still simulate its schematic, so no figure here comes from
+an extracted layout, and the read-path model is not built. The logic runs in
 ngspice as one Icarus co-simulation, which draws no current, so the read
 energy and standby leakage leave out the logic's own flip-flops and gates;
 they include the kit cells at the logic boundary (pin buffers, the reference
@@ -78,13 +79,88 @@ flip-flop and the core's input buffers).
 `signoff/pending` lists every row that is not met yet with its best figure,
 and every part that is not built.
 
+## Sense amplifier layout
+
+The four sense amplifiers use one drawn cell, `sense_amp`, which
+`layout/sense_amp.py` draws with gdstk from today's schematic (`circuit/sense_amp.spice`
+with its two instances of `circuit/trim_array.spice`). The rest of the macro stays
+schematic. You build the GDS and its figure, and check the cell, with:
+
+    make layout                                  # build/layout/sense_amp.gds
+    make figures                                 # doc/sense_amp_layout.png
+    signoff run signoff/sense_amp.toml -j 2
+
+The amplifier is one NMOS row under a PMOS row that faces it, wired in a single
+channel of met1 tracks between the two. The NMOS and PMOS devices of each gate
+stand in one slot, as in a standard cell. The input pair is split into two
+common-centroid groups with dummies (A A B B and B B A A), which flank the two
+NOR gates of the decision latch and the interdigitated latch pairs with
+dummies at the centre. The INN half is the mirror image of the INP half. The
+integration nodes run on a pair of met3 lines over the NMOS row that cross over
+at the axis, so that each half sees the mirror image of the other. The inputs
+float while the amplifier fires, so they lie on adjacent tracks between two VSS
+shields.
+
+Each trim array is a block of 4 by 5 MIM units of 1.0 um in a ring of dummy
+units, and its switches stand in slices under it. The two arrays are mirror
+images about the axis. Dummy gates and dummy units are tied to their own
+diffusion or plate, so LVS drops them.
+
+Every size and count is in the tables at the top of the script: `AMPLIFIER` and
+`TRIM` (kind, total width, length, fingers and nets of each device), `UNIT_SIDE`
+and `BASE_SIDE`, `UNITS` with `UNIT_COUNT` (the bit of each trim unit, by column),
+`SLICES` (the switch slices and the array column that each sits under), and
+`CENTRE`, `HALF` and `TWINS` (the strips of each slot). The script stops with a
+message when the fingers or units that it draws differ from the device tables,
+when a strip does not chain, or when no track order exists.
+
+| Check or figure | Result |
+|---|---|
+| DRC, kit's KLayout deck and Magic's full rules | no violation |
+| LVS, Magic and netgen | match |
+| Area, `sense_amp.area_um2` | 1676.8 um2 (39.4 x 42.6 um) |
+| Wiring capacitance, `sense_amp.wiring_fF` | 187.4 fF in all, 17.6 fF on each integration node |
+| Planted fault, a trim unit without its top-plate via | caught by LVS |
+
+The offset bench on the extracted amplifier, with the column mux and precharge
+from the schematic, gives these figures in runs without samples
+(`signoff run signoff/sense_amp.toml -j 2`):
+
+| Corner | Untrimmed offset | Largest trim step | Range beyond the offset |
+|---|---|---|---|
+| tt | -0.27 mV | 4.98 mV | 37.9 mV |
+| ff_hot | -1.77 mV | 6.04 mV | 30.0 mV |
+| ss_cold, ss_hot, sf_hot | bench stops | | |
+
+At ss_cold, ss_hot and sf_hot the bench stops near a trip point with the
+decision latch between logic levels. The extracted amplifier is too slow for
+the 2.5 ns firing window there, because the layout adds 17.6 fF of wiring to
+each integration node and the trim plates follow the node at code 0, against a
+node of 25 fF that the base capacitor was sized to reach.
+
+The trim weights suffer for the same reason. The switched side of every unit
+is its met3 bottom plate, and an off unit's plate follows the node, so the
+plate's own capacitance to the substrate and its wiring subtract from the
+bit's step. At tt on the extracted layout bit 0 moves the offset by less than
+0.1 mV and bit 1 by about 3 mV. A unit whose top plate sits on the switch and
+whose bottom plate sits on the node would keep that capacitance on the node
+as a fixed load instead.
+
+Signoff counts the trim_step row as measured on layout only when every cell of
+its bench is drawn. The offset bench drives the amplifier through the column
+mux and precharge, which stay schematic, so the item `trim_step/schematic`
+(the same bench on the extracted amplifier) stands in for it, and both are on
+the pending list. The macro's configuration, `signoff/tatsensecal.toml`, still
+simulates the schematic of `sense_amp`. Its cell takes
+`layout = "build/layout/sense_amp.gds"` to simulate the extracted netlist.
+
 ## Getting started
 
-The project needs these tools on the PATH: GNU make, Python 3 with NumPy and
-pytest, ngspice 45 with XSPICE and the Icarus co-simulation library
-(ivlng.so), Icarus Verilog (iverilog, vvp), the SKY130 kit under `$PDK_ROOT`,
-and `signoff`, the sign-off command that judges every figure against the
-specification's limits. Only a run whose last line is SIGNOFF PASS is signed
+The project needs these tools on the PATH: GNU make, Python 3 with NumPy,
+pytest and gdstk, KLayout, Magic and netgen, ngspice 45 with XSPICE and the
+Icarus co-simulation library (ivlng.so), Icarus Verilog (iverilog, vvp), the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
+every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Build everything and run the macro at the typical corner:
