@@ -6,13 +6,31 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
 .ends decoder_inverter
 
-* Delay element, a stacked inverter
+* Delay element, a stacked inverter of long devices
+* Delay grows with the square of the length and switched charge only with the length, so two such
+* elements cost less than six of minimum length for the same delay.
 .subckt decoder_delay A Y VDD VSS
-xn1 Y A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ stack of two minimum devices, 136 to 187 ps an edge at ss_cold
-xn2 n A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xn1
-xp1 Y A p VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ hvt stack, so the delay follows the slower PMOS at the skewed corner
-xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xp1
+xn1 Y A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ stack of two, a pair of elements delays a rising edge 580 ps at tt and 870 ps at ss_cold
+xn2 n A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xn1
+xp1 Y A p VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.4 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ hvt stack, so the delay follows the slower PMOS at the skewed corner
+xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.4 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xp1
 .ends decoder_delay
+
+* Replica delay element, a stacked inverter
+.subckt decoder_delay_short A Y VDD VSS
+xn1 Y A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ stack of two, sets SE about 250 ps behind the wordline at tt
+xn2 n A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xn1
+xp1 Y A p VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ hvt stack, as decoder_delay
+xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xp1
+.ends decoder_delay_short
+
+* NOR2, minimum, input A nearest the output
+.subckt decoder_nor2 A B Y VDD VSS
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpa Y A p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ stack of two at twice the inverter's PMOS
+xpb p B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xpa
+.ends decoder_nor2
 
 * NAND2, input A nearest the output
 .subckt decoder_nand2 A B Y VDD VSS
@@ -94,11 +112,7 @@ xoff VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=
 * The access clock rises after the logic's outputs have settled, with a clock-tree buffer ahead of
 * the logic's registers and a buf_2 after them, at every corner (decoder bench, access_margin_ps).
 xclock_delay0 CLK clock_delay0 VDD VSS decoder_delay
-xclock_delay1 clock_delay0 clock_delay1 VDD VSS decoder_delay
-xclock_delay2 clock_delay1 clock_delay2 VDD VSS decoder_delay
-xclock_delay3 clock_delay2 clock_delay3 VDD VSS decoder_delay
-xclock_delay4 clock_delay3 clock_delay4 VDD VSS decoder_delay
-xclock_delay5 clock_delay4 clock_late VDD VSS decoder_delay
+xclock_delay1 clock_delay0 clock_late VDD VSS decoder_delay
 
 * Access clock, falling with CLK
 xclock_gate CLK clock_late aclk_b VDD VSS decoder_nand2
@@ -116,8 +130,8 @@ xinvert_ca1 CA1 ca1_b VDD VSS decoder_inverter
 xinvert_en EN en_b VDD VSS decoder_inverter
 xinvert_cal CAL cal_b VDD VSS decoder_inverter
 
-* Modes: run for a read, write or calibration, no SE in a write
-xrun en_b cal_b run VDD VSS decoder_nand2
+* Modes: the replica runs in a read, write or calibration, SE never in a write
+xidle EN CAL run_b VDD VSS decoder_nor2
 xread_permit EN WE permit VDD VSS decoder_nand2
 
 * Stop a read's wordline and selects when SE fires
@@ -193,23 +207,16 @@ xrow13 predecode_a1 predecode_b3 WL13 VDD VSS decoder_row
 xrow14 predecode_a2 predecode_b3 WL14 VDD VSS decoder_row
 xrow15 predecode_a3 predecode_b3 WL15 VDD VSS decoder_row
 
-* Replica of the wordline path at half and quarter scale, enabled in every access
-* Each stage drives a scaled copy of its real load, so the replica wordline rises with a real one
-* while charging a quarter of its cells.
-xreplica_enable_gate aclk run VDD_TIMER replica_enable_b VDD_TIMER VSS decoder_nand3_half
-xreplica_enable_n replica_enable replica_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xwordline_enable_n
-xreplica_enable_p replica_enable replica_enable_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xwordline_enable_p
-cw_replica_enable replica_enable VSS 1f
+* Replica of the wordline path, enabled in every access
+* The replica's stages are small and drive only the next stage, and its row drives a quarter of a
+* row's cells, so it costs a fraction of a wordline. A stacked inverter at its start stands in for
+* the real path's heavier loads, so the replica wordline rises with a real one.
+xreplica_delay aclk aclk_late_b VDD_TIMER VSS decoder_delay_short
+xreplica_enable_gate aclk_late_b run_b replica_enable VDD_TIMER VSS decoder_nor2
 xreplica_predecode_gate replica_enable VDD_TIMER VDD_TIMER replica_predecode_b VDD_TIMER VSS decoder_nand3_half
-xreplica_predecode_load1 replica_enable VSS VSS replica_predecode_load1 VDD_TIMER VSS decoder_nand3_half
-xreplica_predecode_load2 replica_enable VSS VSS replica_predecode_load2 VDD_TIMER VSS decoder_nand3_half
-xreplica_predecode_load3 replica_enable VSS VSS replica_predecode_load3 VDD_TIMER VSS decoder_nand3_half
-xreplica_predecode_n replica_predecode replica_predecode_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xpredecode_a0_n
-xreplica_predecode_p replica_predecode replica_predecode_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xpredecode_a0_p
-cw_replica_predecode replica_predecode VSS 2.4f
+xreplica_predecode_n replica_predecode replica_predecode_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xreplica_predecode_p replica_predecode replica_predecode_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 xreplica_row replica_predecode VDD_TIMER replica_wordline VDD_TIMER VSS decoder_replica_row
-xreplica_row_load1 replica_predecode VSS replica_row_load1 VDD_TIMER VSS decoder_row
-xreplica_row_load2 replica_predecode VSS replica_row_load2 VDD_TIMER VSS decoder_row
 
 * Replica wordline, a quarter of a row's cells and wire
 xreplica_cell0 replica_wordline VDD_TIMER VSS decoder_replica_cell

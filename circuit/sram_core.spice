@@ -4,20 +4,20 @@
 .subckt sram_core CLK EN WE CAL RD RA0 RA1 RA2 RA3 CA0 CA1 WD0 WD1 WD2 WD3 TP0_0 TP0_1 TP0_2 TP0_3 TP0_4 TP1_0 TP1_1 TP1_2 TP1_3 TP1_4 TP2_0 TP2_1 TP2_2 TP2_3 TP2_4 TP3_0 TP3_1 TP3_2 TP3_3 TP3_4 TN0_0 TN0_1 TN0_2 TN0_3 TN0_4 TN1_0 TN1_1 TN1_2 TN1_3 TN1_4 TN2_0 TN2_1 TN2_2 TN2_3 TN2_4 TN3_0 TN3_1 TN3_2 TN3_3 TN3_4 Q0 Q1 Q2 Q3 DEC0 DEC1 DEC2 DEC3 VDD_DECODER VDD_TIMER VDD_ARRAY VDD_COLUMN VDD_SENSE VDD_BOUNDARY VDD_OUTPUT VSS
 
 * kit buffers at every input the logic drives
-xbuf_en EN VSS VSS VDD_BOUNDARY VDD_BOUNDARY en_core sky130_fd_sc_hd__buf_2
-xbuf_we WE VSS VSS VDD_BOUNDARY VDD_BOUNDARY we_core sky130_fd_sc_hd__buf_2
-xbuf_cal CAL VSS VSS VDD_BOUNDARY VDD_BOUNDARY cal_core sky130_fd_sc_hd__buf_2
-xbuf_rd RD VSS VSS VDD_BOUNDARY VDD_BOUNDARY rd_core sky130_fd_sc_hd__buf_2
-xbuf_ra0 RA0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ra0_core sky130_fd_sc_hd__buf_2
-xbuf_ra1 RA1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ra1_core sky130_fd_sc_hd__buf_2
-xbuf_ra2 RA2 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ra2_core sky130_fd_sc_hd__buf_2
-xbuf_ra3 RA3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ra3_core sky130_fd_sc_hd__buf_2
-xbuf_ca0 CA0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ca0_core sky130_fd_sc_hd__buf_2
-xbuf_ca1 CA1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ca1_core sky130_fd_sc_hd__buf_2
-xbuf_wd0 WD0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY wd0_core sky130_fd_sc_hd__buf_2
-xbuf_wd1 WD1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY wd1_core sky130_fd_sc_hd__buf_2
-xbuf_wd2 WD2 VSS VSS VDD_BOUNDARY VDD_BOUNDARY wd2_core sky130_fd_sc_hd__buf_2
-xbuf_wd3 WD3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY wd3_core sky130_fd_sc_hd__buf_2
+xbuf_en EN VSS VSS VDD_BOUNDARY VDD_BOUNDARY en_core sky130_fd_sc_hd__buf_1
+xbuf_we WE VSS VSS VDD_BOUNDARY VDD_BOUNDARY we_core sky130_fd_sc_hd__buf_1
+xbuf_cal CAL VSS VSS VDD_BOUNDARY VDD_BOUNDARY cal_core sky130_fd_sc_hd__buf_1
+xbuf_rd RD VSS VSS VDD_BOUNDARY VDD_BOUNDARY rd_core sky130_fd_sc_hd__buf_1
+xbuf_ra0 RA0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ra0_core sky130_fd_sc_hd__buf_1
+xbuf_ra1 RA1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ra1_core sky130_fd_sc_hd__buf_1
+xbuf_ra2 RA2 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ra2_core sky130_fd_sc_hd__buf_1
+xbuf_ra3 RA3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ra3_core sky130_fd_sc_hd__buf_1
+xbuf_ca0 CA0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ca0_core sky130_fd_sc_hd__buf_1
+xbuf_ca1 CA1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY ca1_core sky130_fd_sc_hd__buf_1
+xbuf_wd0 WD0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY wd0_core sky130_fd_sc_hd__buf_1
+xbuf_wd1 WD1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY wd1_core sky130_fd_sc_hd__buf_1
+xbuf_wd2 WD2 VSS VSS VDD_BOUNDARY VDD_BOUNDARY wd2_core sky130_fd_sc_hd__buf_1
+xbuf_wd3 WD3 VSS VSS VDD_BOUNDARY VDD_BOUNDARY wd3_core sky130_fd_sc_hd__buf_1
 xbuf_tp0_0 TP0_0 VSS VSS VDD_BOUNDARY VDD_BOUNDARY tp0_0_core sky130_fd_sc_hd__buf_1
 xbuf_tp0_1 TP0_1 VSS VSS VDD_BOUNDARY VDD_BOUNDARY tp0_1_core sky130_fd_sc_hd__buf_1
 xbuf_tp0_2 TP0_2 VSS VSS VDD_BOUNDARY VDD_BOUNDARY tp0_2_core sky130_fd_sc_hd__buf_1

@@ -56,9 +56,9 @@ def core_netlist():
     ]
     # SPICE names ignore case, so a buffered net must not be the lower-case port name
     for pin in ["EN", "WE", "CAL", "RD", "RA0", "RA1", "RA2", "RA3", "CA0", "CA1"]:
-        lines.append(kit("buf_2", f"xbuf_{pin.lower()}", pin, core(pin), "VDD_BOUNDARY"))
+        lines.append(kit("buf_1", f"xbuf_{pin.lower()}", pin, core(pin), "VDD_BOUNDARY"))
     for bit in range(BITS):
-        lines.append(kit("buf_2", f"xbuf_wd{bit}", f"WD{bit}", core(f"WD{bit}"), "VDD_BOUNDARY"))
+        lines.append(kit("buf_1", f"xbuf_wd{bit}", f"WD{bit}", core(f"WD{bit}"), "VDD_BOUNDARY"))
     for pin in trim_pins("P") + trim_pins("N"):
         lines.append(kit("buf_1", f"xbuf_{pin.lower()}", pin, core(pin), "VDD_BOUNDARY"))
 
