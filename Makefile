@@ -13,7 +13,7 @@ LAYOUT := build/layout/sense_amp.gds
 GENERATED := circuit/array.spice circuit/array.ic circuit/sram_core.spice benches/array_save.spice \
 	benches/function_stimulus.spice benches/read_stimulus.spice benches/standby_stimulus.spice
 
-.PHONY: all build generated layout figures typical test test-own test-python test-logic signoff clean
+.PHONY: all build generated layout figures typical crossings test test-own test-python test-logic signoff clean
 
 all: build typical
 
@@ -73,6 +73,10 @@ $(LOGIC_TEST): tests/logic/reset_release_tb.sv rtl/tatsensecal_cosim.sv $(RTL)
 test-logic: $(LOGIC_TEST)
 	vvp -n $(LOGIC_TEST) | tee build/rtl/reset_release.log
 	grep -q "^LOGIC TEST PASS" build/rtl/reset_release.log
+
+# crossings of the specification's ranges, outside CI; results go to build/crossings/summary.txt
+crossings: build
+	$(PYTHON) tools/crossings.py
 
 # signoff run, whole, on every configuration; each must end in PASS or OPEN
 signoff: build

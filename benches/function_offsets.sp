@@ -8,6 +8,10 @@
 .include ../circuit/array.ic
 .include latches.ic
 
+* Skip the evaluation of devices whose terminals have not moved. Most cells and buffers are idle in
+* any one cycle, so this cuts the run by about a quarter; the bench's figures are logic levels.
+.option bypass=1
+
 * supply
 vsupply VDD 0 {vdd}
 
@@ -60,7 +64,7 @@ alter @m.xmacro.xcore.xsa2.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift2
 alter @m.xmacro.xcore.xsa3.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = $&shift3
 
 * run to the rising edge after the last read (stop_ns in the stimulus)
-tran 0.5n 1610n
+tran 0.5n 1284n
 
 * write the access signals at every time point
 write function_fast.raw v(q0) v(q1) v(q2) v(q3) v(ready) v(xmacro.xcore.se) v(xmacro.xcore.rd_core)

@@ -1,180 +1,180 @@
-* Pin stimulus of the function bench, 161 cycles of 10 ns
+* Pin stimulus of the function bench, 161 cycles of 8 ns
 * Written by tools/make_stimulus.py from benches/patterns.py; edit those, not this file.
 
 * clock
-vclk clk_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
+vclk clk_source 0 pulse(0 {vdd} 4n 0.1n 0.1n 3.9n 8n)
 rclk clk_source CLK 100
 
 * pins, changed at the falling edge before their cycle
 vrst_n rst_n_source 0 pwl(
-+ 0n 0 20n 0 20.1n {vdd}
++ 0n 0 16n 0 16.1n {vdd}
 + )
 rrst_n rst_n_source RST_N 100
 vcs cs_source 0 pwl(
-+ 0n 0 240n 0 240.1n {vdd} 1600n {vdd} 1600.1n 0
++ 0n 0 192n 0 192.1n {vdd} 1280n {vdd} 1280.1n 0
 + )
 rcs cs_source CS 100
 vwe we_source 0 pwl(
-+ 0n 0 240n 0 240.1n {vdd} 880n {vdd} 880.1n 0 1520n 0 1520.1n {vdd} 1560n {vdd}
-+ 1560.1n 0
++ 0n 0 192n 0 192.1n {vdd} 704n {vdd} 704.1n 0 1216n 0 1216.1n {vdd} 1248n {vdd}
++ 1248.1n 0
 + )
 rwe we_source WE 100
 va0 a0_source 0 pwl(
-+ 0n 0 250n 0 250.1n {vdd} 260n {vdd} 260.1n 0 270n 0 270.1n {vdd} 280n {vdd}
-+ 280.1n 0 290n 0 290.1n {vdd} 300n {vdd} 300.1n 0 310n 0 310.1n {vdd} 320n {vdd}
-+ 320.1n 0 330n 0 330.1n {vdd} 340n {vdd} 340.1n 0 350n 0 350.1n {vdd} 360n {vdd}
-+ 360.1n 0 370n 0 370.1n {vdd} 380n {vdd} 380.1n 0 390n 0 390.1n {vdd} 400n {vdd}
-+ 400.1n 0 410n 0 410.1n {vdd} 420n {vdd} 420.1n 0 430n 0 430.1n {vdd} 440n {vdd}
-+ 440.1n 0 450n 0 450.1n {vdd} 460n {vdd} 460.1n 0 470n 0 470.1n {vdd} 480n {vdd}
-+ 480.1n 0 490n 0 490.1n {vdd} 500n {vdd} 500.1n 0 510n 0 510.1n {vdd} 520n {vdd}
-+ 520.1n 0 530n 0 530.1n {vdd} 540n {vdd} 540.1n 0 550n 0 550.1n {vdd} 560n {vdd}
-+ 560.1n 0 570n 0 570.1n {vdd} 580n {vdd} 580.1n 0 590n 0 590.1n {vdd} 600n {vdd}
-+ 600.1n 0 610n 0 610.1n {vdd} 620n {vdd} 620.1n 0 630n 0 630.1n {vdd} 640n {vdd}
-+ 640.1n 0 650n 0 650.1n {vdd} 660n {vdd} 660.1n 0 670n 0 670.1n {vdd} 680n {vdd}
-+ 680.1n 0 690n 0 690.1n {vdd} 700n {vdd} 700.1n 0 710n 0 710.1n {vdd} 720n {vdd}
-+ 720.1n 0 730n 0 730.1n {vdd} 740n {vdd} 740.1n 0 750n 0 750.1n {vdd} 760n {vdd}
-+ 760.1n 0 770n 0 770.1n {vdd} 780n {vdd} 780.1n 0 790n 0 790.1n {vdd} 800n {vdd}
-+ 800.1n 0 810n 0 810.1n {vdd} 820n {vdd} 820.1n 0 830n 0 830.1n {vdd} 840n {vdd}
-+ 840.1n 0 850n 0 850.1n {vdd} 860n {vdd} 860.1n 0 870n 0 870.1n {vdd} 880n {vdd}
-+ 880.1n 0 890n 0 890.1n {vdd} 900n {vdd} 900.1n 0 910n 0 910.1n {vdd} 920n {vdd}
-+ 920.1n 0 930n 0 930.1n {vdd} 940n {vdd} 940.1n 0 950n 0 950.1n {vdd} 960n {vdd}
-+ 960.1n 0 970n 0 970.1n {vdd} 980n {vdd} 980.1n 0 990n 0 990.1n {vdd} 1000n {vdd}
-+ 1000.1n 0 1010n 0 1010.1n {vdd} 1020n {vdd} 1020.1n 0 1030n 0 1030.1n {vdd} 1040n {vdd}
-+ 1040.1n 0 1050n 0 1050.1n {vdd} 1060n {vdd} 1060.1n 0 1070n 0 1070.1n {vdd} 1080n {vdd}
-+ 1080.1n 0 1090n 0 1090.1n {vdd} 1100n {vdd} 1100.1n 0 1110n 0 1110.1n {vdd} 1120n {vdd}
-+ 1120.1n 0 1130n 0 1130.1n {vdd} 1140n {vdd} 1140.1n 0 1150n 0 1150.1n {vdd} 1160n {vdd}
-+ 1160.1n 0 1170n 0 1170.1n {vdd} 1180n {vdd} 1180.1n 0 1190n 0 1190.1n {vdd} 1200n {vdd}
-+ 1200.1n 0 1210n 0 1210.1n {vdd} 1220n {vdd} 1220.1n 0 1230n 0 1230.1n {vdd} 1240n {vdd}
-+ 1240.1n 0 1250n 0 1250.1n {vdd} 1260n {vdd} 1260.1n 0 1270n 0 1270.1n {vdd} 1280n {vdd}
-+ 1280.1n 0 1290n 0 1290.1n {vdd} 1300n {vdd} 1300.1n 0 1310n 0 1310.1n {vdd} 1320n {vdd}
-+ 1320.1n 0 1330n 0 1330.1n {vdd} 1340n {vdd} 1340.1n 0 1350n 0 1350.1n {vdd} 1360n {vdd}
-+ 1360.1n 0 1370n 0 1370.1n {vdd} 1380n {vdd} 1380.1n 0 1390n 0 1390.1n {vdd} 1400n {vdd}
-+ 1400.1n 0 1410n 0 1410.1n {vdd} 1420n {vdd} 1420.1n 0 1430n 0 1430.1n {vdd} 1440n {vdd}
-+ 1440.1n 0 1450n 0 1450.1n {vdd} 1460n {vdd} 1460.1n 0 1470n 0 1470.1n {vdd} 1480n {vdd}
-+ 1480.1n 0 1490n 0 1490.1n {vdd} 1500n {vdd} 1500.1n 0 1510n 0 1510.1n {vdd} 1520n {vdd}
-+ 1520.1n 0 1530n 0 1530.1n {vdd} 1540n {vdd} 1540.1n 0 1550n 0 1550.1n {vdd} 1560n {vdd}
-+ 1560.1n 0 1570n 0 1570.1n {vdd} 1580n {vdd} 1580.1n 0 1590n 0 1590.1n {vdd} 1600n {vdd}
-+ 1600.1n 0
++ 0n 0 200n 0 200.1n {vdd} 208n {vdd} 208.1n 0 216n 0 216.1n {vdd} 224n {vdd}
++ 224.1n 0 232n 0 232.1n {vdd} 240n {vdd} 240.1n 0 248n 0 248.1n {vdd} 256n {vdd}
++ 256.1n 0 264n 0 264.1n {vdd} 272n {vdd} 272.1n 0 280n 0 280.1n {vdd} 288n {vdd}
++ 288.1n 0 296n 0 296.1n {vdd} 304n {vdd} 304.1n 0 312n 0 312.1n {vdd} 320n {vdd}
++ 320.1n 0 328n 0 328.1n {vdd} 336n {vdd} 336.1n 0 344n 0 344.1n {vdd} 352n {vdd}
++ 352.1n 0 360n 0 360.1n {vdd} 368n {vdd} 368.1n 0 376n 0 376.1n {vdd} 384n {vdd}
++ 384.1n 0 392n 0 392.1n {vdd} 400n {vdd} 400.1n 0 408n 0 408.1n {vdd} 416n {vdd}
++ 416.1n 0 424n 0 424.1n {vdd} 432n {vdd} 432.1n 0 440n 0 440.1n {vdd} 448n {vdd}
++ 448.1n 0 456n 0 456.1n {vdd} 464n {vdd} 464.1n 0 472n 0 472.1n {vdd} 480n {vdd}
++ 480.1n 0 488n 0 488.1n {vdd} 496n {vdd} 496.1n 0 504n 0 504.1n {vdd} 512n {vdd}
++ 512.1n 0 520n 0 520.1n {vdd} 528n {vdd} 528.1n 0 536n 0 536.1n {vdd} 544n {vdd}
++ 544.1n 0 552n 0 552.1n {vdd} 560n {vdd} 560.1n 0 568n 0 568.1n {vdd} 576n {vdd}
++ 576.1n 0 584n 0 584.1n {vdd} 592n {vdd} 592.1n 0 600n 0 600.1n {vdd} 608n {vdd}
++ 608.1n 0 616n 0 616.1n {vdd} 624n {vdd} 624.1n 0 632n 0 632.1n {vdd} 640n {vdd}
++ 640.1n 0 648n 0 648.1n {vdd} 656n {vdd} 656.1n 0 664n 0 664.1n {vdd} 672n {vdd}
++ 672.1n 0 680n 0 680.1n {vdd} 688n {vdd} 688.1n 0 696n 0 696.1n {vdd} 704n {vdd}
++ 704.1n 0 712n 0 712.1n {vdd} 720n {vdd} 720.1n 0 728n 0 728.1n {vdd} 736n {vdd}
++ 736.1n 0 744n 0 744.1n {vdd} 752n {vdd} 752.1n 0 760n 0 760.1n {vdd} 768n {vdd}
++ 768.1n 0 776n 0 776.1n {vdd} 784n {vdd} 784.1n 0 792n 0 792.1n {vdd} 800n {vdd}
++ 800.1n 0 808n 0 808.1n {vdd} 816n {vdd} 816.1n 0 824n 0 824.1n {vdd} 832n {vdd}
++ 832.1n 0 840n 0 840.1n {vdd} 848n {vdd} 848.1n 0 856n 0 856.1n {vdd} 864n {vdd}
++ 864.1n 0 872n 0 872.1n {vdd} 880n {vdd} 880.1n 0 888n 0 888.1n {vdd} 896n {vdd}
++ 896.1n 0 904n 0 904.1n {vdd} 912n {vdd} 912.1n 0 920n 0 920.1n {vdd} 928n {vdd}
++ 928.1n 0 936n 0 936.1n {vdd} 944n {vdd} 944.1n 0 952n 0 952.1n {vdd} 960n {vdd}
++ 960.1n 0 968n 0 968.1n {vdd} 976n {vdd} 976.1n 0 984n 0 984.1n {vdd} 992n {vdd}
++ 992.1n 0 1000n 0 1000.1n {vdd} 1008n {vdd} 1008.1n 0 1016n 0 1016.1n {vdd} 1024n {vdd}
++ 1024.1n 0 1032n 0 1032.1n {vdd} 1040n {vdd} 1040.1n 0 1048n 0 1048.1n {vdd} 1056n {vdd}
++ 1056.1n 0 1064n 0 1064.1n {vdd} 1072n {vdd} 1072.1n 0 1080n 0 1080.1n {vdd} 1088n {vdd}
++ 1088.1n 0 1096n 0 1096.1n {vdd} 1104n {vdd} 1104.1n 0 1112n 0 1112.1n {vdd} 1120n {vdd}
++ 1120.1n 0 1128n 0 1128.1n {vdd} 1136n {vdd} 1136.1n 0 1144n 0 1144.1n {vdd} 1152n {vdd}
++ 1152.1n 0 1160n 0 1160.1n {vdd} 1168n {vdd} 1168.1n 0 1176n 0 1176.1n {vdd} 1184n {vdd}
++ 1184.1n 0 1192n 0 1192.1n {vdd} 1200n {vdd} 1200.1n 0 1208n 0 1208.1n {vdd} 1216n {vdd}
++ 1216.1n 0 1224n 0 1224.1n {vdd} 1232n {vdd} 1232.1n 0 1240n 0 1240.1n {vdd} 1248n {vdd}
++ 1248.1n 0 1256n 0 1256.1n {vdd} 1264n {vdd} 1264.1n 0 1272n 0 1272.1n {vdd} 1280n {vdd}
++ 1280.1n 0
 + )
 ra0 a0_source A0 100
 va1 a1_source 0 pwl(
-+ 0n 0 260n 0 260.1n {vdd} 280n {vdd} 280.1n 0 300n 0 300.1n {vdd} 320n {vdd}
-+ 320.1n 0 340n 0 340.1n {vdd} 360n {vdd} 360.1n 0 380n 0 380.1n {vdd} 400n {vdd}
-+ 400.1n 0 420n 0 420.1n {vdd} 440n {vdd} 440.1n 0 460n 0 460.1n {vdd} 480n {vdd}
-+ 480.1n 0 500n 0 500.1n {vdd} 520n {vdd} 520.1n 0 540n 0 540.1n {vdd} 560n {vdd}
-+ 560.1n 0 580n 0 580.1n {vdd} 600n {vdd} 600.1n 0 620n 0 620.1n {vdd} 640n {vdd}
-+ 640.1n 0 660n 0 660.1n {vdd} 680n {vdd} 680.1n 0 700n 0 700.1n {vdd} 720n {vdd}
-+ 720.1n 0 740n 0 740.1n {vdd} 760n {vdd} 760.1n 0 780n 0 780.1n {vdd} 800n {vdd}
-+ 800.1n 0 820n 0 820.1n {vdd} 840n {vdd} 840.1n 0 860n 0 860.1n {vdd} 880n {vdd}
-+ 880.1n 0 900n 0 900.1n {vdd} 920n {vdd} 920.1n 0 940n 0 940.1n {vdd} 960n {vdd}
-+ 960.1n 0 980n 0 980.1n {vdd} 1000n {vdd} 1000.1n 0 1020n 0 1020.1n {vdd} 1040n {vdd}
-+ 1040.1n 0 1060n 0 1060.1n {vdd} 1080n {vdd} 1080.1n 0 1100n 0 1100.1n {vdd} 1120n {vdd}
-+ 1120.1n 0 1140n 0 1140.1n {vdd} 1160n {vdd} 1160.1n 0 1180n 0 1180.1n {vdd} 1200n {vdd}
-+ 1200.1n 0 1220n 0 1220.1n {vdd} 1240n {vdd} 1240.1n 0 1260n 0 1260.1n {vdd} 1280n {vdd}
-+ 1280.1n 0 1300n 0 1300.1n {vdd} 1320n {vdd} 1320.1n 0 1340n 0 1340.1n {vdd} 1360n {vdd}
-+ 1360.1n 0 1380n 0 1380.1n {vdd} 1400n {vdd} 1400.1n 0 1420n 0 1420.1n {vdd} 1440n {vdd}
-+ 1440.1n 0 1460n 0 1460.1n {vdd} 1480n {vdd} 1480.1n 0 1500n 0 1500.1n {vdd} 1520n {vdd}
-+ 1520.1n 0 1540n 0 1540.1n {vdd} 1560n {vdd} 1560.1n 0 1580n 0 1580.1n {vdd} 1600n {vdd}
-+ 1600.1n 0
++ 0n 0 208n 0 208.1n {vdd} 224n {vdd} 224.1n 0 240n 0 240.1n {vdd} 256n {vdd}
++ 256.1n 0 272n 0 272.1n {vdd} 288n {vdd} 288.1n 0 304n 0 304.1n {vdd} 320n {vdd}
++ 320.1n 0 336n 0 336.1n {vdd} 352n {vdd} 352.1n 0 368n 0 368.1n {vdd} 384n {vdd}
++ 384.1n 0 400n 0 400.1n {vdd} 416n {vdd} 416.1n 0 432n 0 432.1n {vdd} 448n {vdd}
++ 448.1n 0 464n 0 464.1n {vdd} 480n {vdd} 480.1n 0 496n 0 496.1n {vdd} 512n {vdd}
++ 512.1n 0 528n 0 528.1n {vdd} 544n {vdd} 544.1n 0 560n 0 560.1n {vdd} 576n {vdd}
++ 576.1n 0 592n 0 592.1n {vdd} 608n {vdd} 608.1n 0 624n 0 624.1n {vdd} 640n {vdd}
++ 640.1n 0 656n 0 656.1n {vdd} 672n {vdd} 672.1n 0 688n 0 688.1n {vdd} 704n {vdd}
++ 704.1n 0 720n 0 720.1n {vdd} 736n {vdd} 736.1n 0 752n 0 752.1n {vdd} 768n {vdd}
++ 768.1n 0 784n 0 784.1n {vdd} 800n {vdd} 800.1n 0 816n 0 816.1n {vdd} 832n {vdd}
++ 832.1n 0 848n 0 848.1n {vdd} 864n {vdd} 864.1n 0 880n 0 880.1n {vdd} 896n {vdd}
++ 896.1n 0 912n 0 912.1n {vdd} 928n {vdd} 928.1n 0 944n 0 944.1n {vdd} 960n {vdd}
++ 960.1n 0 976n 0 976.1n {vdd} 992n {vdd} 992.1n 0 1008n 0 1008.1n {vdd} 1024n {vdd}
++ 1024.1n 0 1040n 0 1040.1n {vdd} 1056n {vdd} 1056.1n 0 1072n 0 1072.1n {vdd} 1088n {vdd}
++ 1088.1n 0 1104n 0 1104.1n {vdd} 1120n {vdd} 1120.1n 0 1136n 0 1136.1n {vdd} 1152n {vdd}
++ 1152.1n 0 1168n 0 1168.1n {vdd} 1184n {vdd} 1184.1n 0 1200n 0 1200.1n {vdd} 1216n {vdd}
++ 1216.1n 0 1232n 0 1232.1n {vdd} 1248n {vdd} 1248.1n 0 1264n 0 1264.1n {vdd} 1280n {vdd}
++ 1280.1n 0
 + )
 ra1 a1_source A1 100
 va2 a2_source 0 pwl(
-+ 0n 0 280n 0 280.1n {vdd} 320n {vdd} 320.1n 0 360n 0 360.1n {vdd} 400n {vdd}
-+ 400.1n 0 440n 0 440.1n {vdd} 480n {vdd} 480.1n 0 520n 0 520.1n {vdd} 560n {vdd}
-+ 560.1n 0 600n 0 600.1n {vdd} 640n {vdd} 640.1n 0 680n 0 680.1n {vdd} 720n {vdd}
-+ 720.1n 0 760n 0 760.1n {vdd} 800n {vdd} 800.1n 0 840n 0 840.1n {vdd} 880n {vdd}
-+ 880.1n 0 920n 0 920.1n {vdd} 960n {vdd} 960.1n 0 1000n 0 1000.1n {vdd} 1040n {vdd}
-+ 1040.1n 0 1080n 0 1080.1n {vdd} 1120n {vdd} 1120.1n 0 1160n 0 1160.1n {vdd} 1200n {vdd}
-+ 1200.1n 0 1240n 0 1240.1n {vdd} 1280n {vdd} 1280.1n 0 1320n 0 1320.1n {vdd} 1360n {vdd}
-+ 1360.1n 0 1400n 0 1400.1n {vdd} 1440n {vdd} 1440.1n 0 1480n 0 1480.1n {vdd} 1600n {vdd}
-+ 1600.1n 0
++ 0n 0 224n 0 224.1n {vdd} 256n {vdd} 256.1n 0 288n 0 288.1n {vdd} 320n {vdd}
++ 320.1n 0 352n 0 352.1n {vdd} 384n {vdd} 384.1n 0 416n 0 416.1n {vdd} 448n {vdd}
++ 448.1n 0 480n 0 480.1n {vdd} 512n {vdd} 512.1n 0 544n 0 544.1n {vdd} 576n {vdd}
++ 576.1n 0 608n 0 608.1n {vdd} 640n {vdd} 640.1n 0 672n 0 672.1n {vdd} 704n {vdd}
++ 704.1n 0 736n 0 736.1n {vdd} 768n {vdd} 768.1n 0 800n 0 800.1n {vdd} 832n {vdd}
++ 832.1n 0 864n 0 864.1n {vdd} 896n {vdd} 896.1n 0 928n 0 928.1n {vdd} 960n {vdd}
++ 960.1n 0 992n 0 992.1n {vdd} 1024n {vdd} 1024.1n 0 1056n 0 1056.1n {vdd} 1088n {vdd}
++ 1088.1n 0 1120n 0 1120.1n {vdd} 1152n {vdd} 1152.1n 0 1184n 0 1184.1n {vdd} 1280n {vdd}
++ 1280.1n 0
 + )
 ra2 a2_source A2 100
 va3 a3_source 0 pwl(
-+ 0n 0 320n 0 320.1n {vdd} 400n {vdd} 400.1n 0 480n 0 480.1n {vdd} 560n {vdd}
-+ 560.1n 0 640n 0 640.1n {vdd} 720n {vdd} 720.1n 0 800n 0 800.1n {vdd} 880n {vdd}
-+ 880.1n 0 960n 0 960.1n {vdd} 1040n {vdd} 1040.1n 0 1120n 0 1120.1n {vdd} 1200n {vdd}
-+ 1200.1n 0 1280n 0 1280.1n {vdd} 1360n {vdd} 1360.1n 0 1440n 0 1440.1n {vdd} 1520n {vdd}
-+ 1520.1n 0
++ 0n 0 256n 0 256.1n {vdd} 320n {vdd} 320.1n 0 384n 0 384.1n {vdd} 448n {vdd}
++ 448.1n 0 512n 0 512.1n {vdd} 576n {vdd} 576.1n 0 640n 0 640.1n {vdd} 704n {vdd}
++ 704.1n 0 768n 0 768.1n {vdd} 832n {vdd} 832.1n 0 896n 0 896.1n {vdd} 960n {vdd}
++ 960.1n 0 1024n 0 1024.1n {vdd} 1088n {vdd} 1088.1n 0 1152n 0 1152.1n {vdd} 1216n {vdd}
++ 1216.1n 0
 + )
 ra3 a3_source A3 100
 va4 a4_source 0 pwl(
-+ 0n 0 400n 0 400.1n {vdd} 560n {vdd} 560.1n 0 720n 0 720.1n {vdd} 880n {vdd}
-+ 880.1n 0 1040n 0 1040.1n {vdd} 1200n {vdd} 1200.1n 0 1360n 0 1360.1n {vdd} 1600n {vdd}
-+ 1600.1n 0
++ 0n 0 320n 0 320.1n {vdd} 448n {vdd} 448.1n 0 576n 0 576.1n {vdd} 704n {vdd}
++ 704.1n 0 832n 0 832.1n {vdd} 960n {vdd} 960.1n 0 1088n 0 1088.1n {vdd} 1280n {vdd}
++ 1280.1n 0
 + )
 ra4 a4_source A4 100
 va5 a5_source 0 pwl(
-+ 0n 0 560n 0 560.1n {vdd} 880n {vdd} 880.1n 0 1200n 0 1200.1n {vdd} 1520n {vdd}
-+ 1520.1n 0
++ 0n 0 448n 0 448.1n {vdd} 704n {vdd} 704.1n 0 960n 0 960.1n {vdd} 1216n {vdd}
++ 1216.1n 0
 + )
 ra5 a5_source A5 100
 vd0 d0_source 0 pwl(
-+ 0n 0 240n 0 240.1n {vdd} 250n {vdd} 250.1n 0 260n 0 260.1n {vdd} 270n {vdd}
-+ 270.1n 0 290n 0 290.1n {vdd} 300n {vdd} 300.1n 0 310n 0 310.1n {vdd} 330n {vdd}
-+ 330.1n 0 340n 0 340.1n {vdd} 350n {vdd} 350.1n 0 370n 0 370.1n {vdd} 380n {vdd}
-+ 380.1n 0 390n 0 390.1n {vdd} 410n {vdd} 410.1n 0 420n 0 420.1n {vdd} 430n {vdd}
-+ 430.1n 0 450n 0 450.1n {vdd} 460n {vdd} 460.1n 0 470n 0 470.1n {vdd} 490n {vdd}
-+ 490.1n 0 500n 0 500.1n {vdd} 510n {vdd} 510.1n 0 530n 0 530.1n {vdd} 540n {vdd}
-+ 540.1n 0 550n 0 550.1n {vdd} 570n {vdd} 570.1n 0 580n 0 580.1n {vdd} 590n {vdd}
-+ 590.1n 0 610n 0 610.1n {vdd} 620n {vdd} 620.1n 0 630n 0 630.1n {vdd} 650n {vdd}
-+ 650.1n 0 660n 0 660.1n {vdd} 670n {vdd} 670.1n 0 690n 0 690.1n {vdd} 700n {vdd}
-+ 700.1n 0 710n 0 710.1n {vdd} 730n {vdd} 730.1n 0 740n 0 740.1n {vdd} 750n {vdd}
-+ 750.1n 0 770n 0 770.1n {vdd} 780n {vdd} 780.1n 0 790n 0 790.1n {vdd} 810n {vdd}
-+ 810.1n 0 820n 0 820.1n {vdd} 830n {vdd} 830.1n 0 850n 0 850.1n {vdd} 860n {vdd}
-+ 860.1n 0 870n 0 870.1n {vdd} 880n {vdd} 880.1n 0 1520n 0 1520.1n {vdd} 1530n {vdd}
-+ 1530.1n 0 1540n 0 1540.1n {vdd} 1550n {vdd} 1550.1n 0
++ 0n 0 192n 0 192.1n {vdd} 200n {vdd} 200.1n 0 208n 0 208.1n {vdd} 216n {vdd}
++ 216.1n 0 232n 0 232.1n {vdd} 240n {vdd} 240.1n 0 248n 0 248.1n {vdd} 264n {vdd}
++ 264.1n 0 272n 0 272.1n {vdd} 280n {vdd} 280.1n 0 296n 0 296.1n {vdd} 304n {vdd}
++ 304.1n 0 312n 0 312.1n {vdd} 328n {vdd} 328.1n 0 336n 0 336.1n {vdd} 344n {vdd}
++ 344.1n 0 360n 0 360.1n {vdd} 368n {vdd} 368.1n 0 376n 0 376.1n {vdd} 392n {vdd}
++ 392.1n 0 400n 0 400.1n {vdd} 408n {vdd} 408.1n 0 424n 0 424.1n {vdd} 432n {vdd}
++ 432.1n 0 440n 0 440.1n {vdd} 456n {vdd} 456.1n 0 464n 0 464.1n {vdd} 472n {vdd}
++ 472.1n 0 488n 0 488.1n {vdd} 496n {vdd} 496.1n 0 504n 0 504.1n {vdd} 520n {vdd}
++ 520.1n 0 528n 0 528.1n {vdd} 536n {vdd} 536.1n 0 552n 0 552.1n {vdd} 560n {vdd}
++ 560.1n 0 568n 0 568.1n {vdd} 584n {vdd} 584.1n 0 592n 0 592.1n {vdd} 600n {vdd}
++ 600.1n 0 616n 0 616.1n {vdd} 624n {vdd} 624.1n 0 632n 0 632.1n {vdd} 648n {vdd}
++ 648.1n 0 656n 0 656.1n {vdd} 664n {vdd} 664.1n 0 680n 0 680.1n {vdd} 688n {vdd}
++ 688.1n 0 696n 0 696.1n {vdd} 704n {vdd} 704.1n 0 1216n 0 1216.1n {vdd} 1224n {vdd}
++ 1224.1n 0 1232n 0 1232.1n {vdd} 1240n {vdd} 1240.1n 0
 + )
 rd0 d0_source D0 100
 vd1 d1_source 0 pwl(
-+ 0n 0 240n 0 240.1n {vdd} 250n {vdd} 250.1n 0 260n 0 260.1n {vdd} 270n {vdd}
-+ 270.1n 0 290n 0 290.1n {vdd} 300n {vdd} 300.1n 0 310n 0 310.1n {vdd} 330n {vdd}
-+ 330.1n 0 340n 0 340.1n {vdd} 350n {vdd} 350.1n 0 370n 0 370.1n {vdd} 380n {vdd}
-+ 380.1n 0 390n 0 390.1n {vdd} 410n {vdd} 410.1n 0 420n 0 420.1n {vdd} 430n {vdd}
-+ 430.1n 0 450n 0 450.1n {vdd} 460n {vdd} 460.1n 0 470n 0 470.1n {vdd} 490n {vdd}
-+ 490.1n 0 500n 0 500.1n {vdd} 510n {vdd} 510.1n 0 530n 0 530.1n {vdd} 540n {vdd}
-+ 540.1n 0 550n 0 550.1n {vdd} 570n {vdd} 570.1n 0 580n 0 580.1n {vdd} 590n {vdd}
-+ 590.1n 0 610n 0 610.1n {vdd} 620n {vdd} 620.1n 0 630n 0 630.1n {vdd} 650n {vdd}
-+ 650.1n 0 660n 0 660.1n {vdd} 670n {vdd} 670.1n 0 690n 0 690.1n {vdd} 700n {vdd}
-+ 700.1n 0 710n 0 710.1n {vdd} 730n {vdd} 730.1n 0 740n 0 740.1n {vdd} 750n {vdd}
-+ 750.1n 0 770n 0 770.1n {vdd} 780n {vdd} 780.1n 0 790n 0 790.1n {vdd} 810n {vdd}
-+ 810.1n 0 820n 0 820.1n {vdd} 830n {vdd} 830.1n 0 850n 0 850.1n {vdd} 860n {vdd}
-+ 860.1n 0 870n 0 870.1n {vdd} 880n {vdd} 880.1n 0 1520n 0 1520.1n {vdd} 1530n {vdd}
-+ 1530.1n 0 1540n 0 1540.1n {vdd} 1550n {vdd} 1550.1n 0
++ 0n 0 192n 0 192.1n {vdd} 200n {vdd} 200.1n 0 208n 0 208.1n {vdd} 216n {vdd}
++ 216.1n 0 232n 0 232.1n {vdd} 240n {vdd} 240.1n 0 248n 0 248.1n {vdd} 264n {vdd}
++ 264.1n 0 272n 0 272.1n {vdd} 280n {vdd} 280.1n 0 296n 0 296.1n {vdd} 304n {vdd}
++ 304.1n 0 312n 0 312.1n {vdd} 328n {vdd} 328.1n 0 336n 0 336.1n {vdd} 344n {vdd}
++ 344.1n 0 360n 0 360.1n {vdd} 368n {vdd} 368.1n 0 376n 0 376.1n {vdd} 392n {vdd}
++ 392.1n 0 400n 0 400.1n {vdd} 408n {vdd} 408.1n 0 424n 0 424.1n {vdd} 432n {vdd}
++ 432.1n 0 440n 0 440.1n {vdd} 456n {vdd} 456.1n 0 464n 0 464.1n {vdd} 472n {vdd}
++ 472.1n 0 488n 0 488.1n {vdd} 496n {vdd} 496.1n 0 504n 0 504.1n {vdd} 520n {vdd}
++ 520.1n 0 528n 0 528.1n {vdd} 536n {vdd} 536.1n 0 552n 0 552.1n {vdd} 560n {vdd}
++ 560.1n 0 568n 0 568.1n {vdd} 584n {vdd} 584.1n 0 592n 0 592.1n {vdd} 600n {vdd}
++ 600.1n 0 616n 0 616.1n {vdd} 624n {vdd} 624.1n 0 632n 0 632.1n {vdd} 648n {vdd}
++ 648.1n 0 656n 0 656.1n {vdd} 664n {vdd} 664.1n 0 680n 0 680.1n {vdd} 688n {vdd}
++ 688.1n 0 696n 0 696.1n {vdd} 704n {vdd} 704.1n 0 1216n 0 1216.1n {vdd} 1224n {vdd}
++ 1224.1n 0 1232n 0 1232.1n {vdd} 1240n {vdd} 1240.1n 0
 + )
 rd1 d1_source D1 100
 vd2 d2_source 0 pwl(
-+ 0n 0 240n 0 240.1n {vdd} 250n {vdd} 250.1n 0 260n 0 260.1n {vdd} 270n {vdd}
-+ 270.1n 0 290n 0 290.1n {vdd} 300n {vdd} 300.1n 0 310n 0 310.1n {vdd} 330n {vdd}
-+ 330.1n 0 340n 0 340.1n {vdd} 350n {vdd} 350.1n 0 370n 0 370.1n {vdd} 380n {vdd}
-+ 380.1n 0 390n 0 390.1n {vdd} 410n {vdd} 410.1n 0 420n 0 420.1n {vdd} 430n {vdd}
-+ 430.1n 0 450n 0 450.1n {vdd} 460n {vdd} 460.1n 0 470n 0 470.1n {vdd} 490n {vdd}
-+ 490.1n 0 500n 0 500.1n {vdd} 510n {vdd} 510.1n 0 530n 0 530.1n {vdd} 540n {vdd}
-+ 540.1n 0 550n 0 550.1n {vdd} 570n {vdd} 570.1n 0 580n 0 580.1n {vdd} 590n {vdd}
-+ 590.1n 0 610n 0 610.1n {vdd} 620n {vdd} 620.1n 0 630n 0 630.1n {vdd} 650n {vdd}
-+ 650.1n 0 660n 0 660.1n {vdd} 670n {vdd} 670.1n 0 690n 0 690.1n {vdd} 700n {vdd}
-+ 700.1n 0 710n 0 710.1n {vdd} 730n {vdd} 730.1n 0 740n 0 740.1n {vdd} 750n {vdd}
-+ 750.1n 0 770n 0 770.1n {vdd} 780n {vdd} 780.1n 0 790n 0 790.1n {vdd} 810n {vdd}
-+ 810.1n 0 820n 0 820.1n {vdd} 830n {vdd} 830.1n 0 850n 0 850.1n {vdd} 860n {vdd}
-+ 860.1n 0 870n 0 870.1n {vdd} 880n {vdd} 880.1n 0 1520n 0 1520.1n {vdd} 1530n {vdd}
-+ 1530.1n 0 1540n 0 1540.1n {vdd} 1550n {vdd} 1550.1n 0
++ 0n 0 192n 0 192.1n {vdd} 200n {vdd} 200.1n 0 208n 0 208.1n {vdd} 216n {vdd}
++ 216.1n 0 232n 0 232.1n {vdd} 240n {vdd} 240.1n 0 248n 0 248.1n {vdd} 264n {vdd}
++ 264.1n 0 272n 0 272.1n {vdd} 280n {vdd} 280.1n 0 296n 0 296.1n {vdd} 304n {vdd}
++ 304.1n 0 312n 0 312.1n {vdd} 328n {vdd} 328.1n 0 336n 0 336.1n {vdd} 344n {vdd}
++ 344.1n 0 360n 0 360.1n {vdd} 368n {vdd} 368.1n 0 376n 0 376.1n {vdd} 392n {vdd}
++ 392.1n 0 400n 0 400.1n {vdd} 408n {vdd} 408.1n 0 424n 0 424.1n {vdd} 432n {vdd}
++ 432.1n 0 440n 0 440.1n {vdd} 456n {vdd} 456.1n 0 464n 0 464.1n {vdd} 472n {vdd}
++ 472.1n 0 488n 0 488.1n {vdd} 496n {vdd} 496.1n 0 504n 0 504.1n {vdd} 520n {vdd}
++ 520.1n 0 528n 0 528.1n {vdd} 536n {vdd} 536.1n 0 552n 0 552.1n {vdd} 560n {vdd}
++ 560.1n 0 568n 0 568.1n {vdd} 584n {vdd} 584.1n 0 592n 0 592.1n {vdd} 600n {vdd}
++ 600.1n 0 616n 0 616.1n {vdd} 624n {vdd} 624.1n 0 632n 0 632.1n {vdd} 648n {vdd}
++ 648.1n 0 656n 0 656.1n {vdd} 664n {vdd} 664.1n 0 680n 0 680.1n {vdd} 688n {vdd}
++ 688.1n 0 696n 0 696.1n {vdd} 704n {vdd} 704.1n 0 1216n 0 1216.1n {vdd} 1224n {vdd}
++ 1224.1n 0 1232n 0 1232.1n {vdd} 1240n {vdd} 1240.1n 0
 + )
 rd2 d2_source D2 100
 vd3 d3_source 0 pwl(
-+ 0n 0 240n 0 240.1n {vdd} 250n {vdd} 250.1n 0 260n 0 260.1n {vdd} 270n {vdd}
-+ 270.1n 0 290n 0 290.1n {vdd} 300n {vdd} 300.1n 0 310n 0 310.1n {vdd} 330n {vdd}
-+ 330.1n 0 340n 0 340.1n {vdd} 350n {vdd} 350.1n 0 370n 0 370.1n {vdd} 380n {vdd}
-+ 380.1n 0 390n 0 390.1n {vdd} 410n {vdd} 410.1n 0 420n 0 420.1n {vdd} 430n {vdd}
-+ 430.1n 0 450n 0 450.1n {vdd} 460n {vdd} 460.1n 0 470n 0 470.1n {vdd} 490n {vdd}
-+ 490.1n 0 500n 0 500.1n {vdd} 510n {vdd} 510.1n 0 530n 0 530.1n {vdd} 540n {vdd}
-+ 540.1n 0 550n 0 550.1n {vdd} 570n {vdd} 570.1n 0 580n 0 580.1n {vdd} 590n {vdd}
-+ 590.1n 0 610n 0 610.1n {vdd} 620n {vdd} 620.1n 0 630n 0 630.1n {vdd} 650n {vdd}
-+ 650.1n 0 660n 0 660.1n {vdd} 670n {vdd} 670.1n 0 690n 0 690.1n {vdd} 700n {vdd}
-+ 700.1n 0 710n 0 710.1n {vdd} 730n {vdd} 730.1n 0 740n 0 740.1n {vdd} 750n {vdd}
-+ 750.1n 0 770n 0 770.1n {vdd} 780n {vdd} 780.1n 0 790n 0 790.1n {vdd} 810n {vdd}
-+ 810.1n 0 820n 0 820.1n {vdd} 830n {vdd} 830.1n 0 850n 0 850.1n {vdd} 860n {vdd}
-+ 860.1n 0 870n 0 870.1n {vdd} 880n {vdd} 880.1n 0 1520n 0 1520.1n {vdd} 1530n {vdd}
-+ 1530.1n 0 1540n 0 1540.1n {vdd} 1550n {vdd} 1550.1n 0
++ 0n 0 192n 0 192.1n {vdd} 200n {vdd} 200.1n 0 208n 0 208.1n {vdd} 216n {vdd}
++ 216.1n 0 232n 0 232.1n {vdd} 240n {vdd} 240.1n 0 248n 0 248.1n {vdd} 264n {vdd}
++ 264.1n 0 272n 0 272.1n {vdd} 280n {vdd} 280.1n 0 296n 0 296.1n {vdd} 304n {vdd}
++ 304.1n 0 312n 0 312.1n {vdd} 328n {vdd} 328.1n 0 336n 0 336.1n {vdd} 344n {vdd}
++ 344.1n 0 360n 0 360.1n {vdd} 368n {vdd} 368.1n 0 376n 0 376.1n {vdd} 392n {vdd}
++ 392.1n 0 400n 0 400.1n {vdd} 408n {vdd} 408.1n 0 424n 0 424.1n {vdd} 432n {vdd}
++ 432.1n 0 440n 0 440.1n {vdd} 456n {vdd} 456.1n 0 464n 0 464.1n {vdd} 472n {vdd}
++ 472.1n 0 488n 0 488.1n {vdd} 496n {vdd} 496.1n 0 504n 0 504.1n {vdd} 520n {vdd}
++ 520.1n 0 528n 0 528.1n {vdd} 536n {vdd} 536.1n 0 552n 0 552.1n {vdd} 560n {vdd}
++ 560.1n 0 568n 0 568.1n {vdd} 584n {vdd} 584.1n 0 592n 0 592.1n {vdd} 600n {vdd}
++ 600.1n 0 616n 0 616.1n {vdd} 624n {vdd} 624.1n 0 632n 0 632.1n {vdd} 648n {vdd}
++ 648.1n 0 656n 0 656.1n {vdd} 664n {vdd} 664.1n 0 680n 0 680.1n {vdd} 688n {vdd}
++ 688.1n 0 696n 0 696.1n {vdd} 704n {vdd} 704.1n 0 1216n 0 1216.1n {vdd} 1224n {vdd}
++ 1224.1n 0 1232n 0 1232.1n {vdd} 1240n {vdd} 1240.1n 0
 + )
 rd3 d3_source D3 100
-.param stop_ns=1605
+.param stop_ns=1284

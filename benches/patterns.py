@@ -1,7 +1,7 @@
 """Access sequences of the whole-macro benches"""
 from dataclasses import dataclass
 
-PERIOD_NS = 10.0
+PERIOD_NS = 8.0
 EDGE_NS = 0.1
 WORDS = 64
 BITS = 4

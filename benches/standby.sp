@@ -33,7 +33,7 @@ cwire_ready READY 0 5f
 
 .control
 * one write, then 200 ns with the clock stopped low (stop_ns in the stimulus)
-tran 0.5n 450n
+tran 0.5n 400n
 write standby.raw
 .endc
 

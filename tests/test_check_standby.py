@@ -47,8 +47,8 @@ def test_current_sign_is_into_the_macro():
 
 
 def test_spike_inside_window_counts():
-    vectors, accesses = idle_run(leakage=0.0, spike=(400.0, 1e-3))
-    start, stop = cs.idle_window_ns(accesses)
+    start, stop = cs.idle_window_ns(patterns.standby_sequence())
+    vectors, accesses = idle_run(leakage=0.0, spike=((start + stop) / 2, 1e-3))
     # one 1 mA point on a 0.5 ns grid over 100 ns averages to 5 uA
     assert cs.mean_current_na(vectors, start, stop) == pytest.approx(5000.0, rel=0.01)
 

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Crossing runs"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+CONFIG = "crossings/crossings.toml"
+OUT = "build/crossings"
+
+# crossings of the specification's ranges, named in crossings/crossings.toml
+CROSSINGS = ["ff_hot_low", "fs_cold_low", "fs_cold_high", "fs_hot_low", "fs_hot_high",
+             "sf_cold_low", "sf_cold_high", "sf_hot_high", "ff_cap_high", "ss_cap_low"]
+
+# each block's shortest bench; the read bench is the shortest run of the whole macro with writes
+BENCHES = {
+    "snm": ["--samples", "20"],
+    "decoder": [],
+    "column": [],
+    "sense": [],
+    "offset": [],
+    "read": [],
+}
+
+# cases named by the design review, each a bench at a corner with its own settings
+SPECIAL = [
+    ("read", "ss_cold", ["--schematic", "--at", "planted_mv=80"], "read with every code driven to full scale"),
+    ("plates", "ff_hot", [], "trim plates after calibration and 64 idle cycles"),
+    ("plates", "ss_hot", [], "trim plates after calibration and 64 idle cycles"),
+]
+
+def run(bench, corner, options, label):
+    """One signoff sim run in its own folder, with what it printed and its CPU time."""
+    name = f"{bench}_{corner}" + ("_" + "_".join(re.sub(r"\W", "", item) for item in options) if options else "")
+    folder = os.path.join(OUT, name)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder] + options
+    start = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(OUT, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    return {"name": name, "bench": bench, "corner": corner, "label": label, "code": result.returncode,
+            "output": result.stdout.strip(), "wall": time.time() - start,
+            "cpu": after.ru_utime - before.ru_utime}
+
+
+def summary(results):
+    lines = ["Crossing runs, written by tools/crossings.py", ""]
+    for item in results:
+        state = "" if item["code"] == 0 else f", signoff sim exited {item['code']}"
+        lines.append(f"== {item['bench']} at {item['corner']} ({item['label']}), "
+                     f"{item['cpu'] / 60:.1f} CPU-minutes{state}")
+        lines.append(item["output"])
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    parser.add_argument("--only", help="run one bench only")
+    arguments = parser.parse_args()
+    os.makedirs(OUT, exist_ok=True)
+
+    plan = [(bench, corner, options, "crossing") for bench, options in BENCHES.items() for corner in CROSSINGS]
+    plan += SPECIAL
+    if arguments.only:
+        plan = [item for item in plan if item[0] == arguments.only]
+
+    # start the longest benches first
+    order = ["read", "decoder", "offset", "plates", "snm", "column", "sense"]
+    plan.sort(key=lambda item: order.index(item[0]))
+    print(f"crossings: {len(plan)} runs on {arguments.jobs} workers", flush=True)
+
+    results = []
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        for item in pool.map(lambda entry: run(*entry), plan):
+            verdict = "finished" if item["code"] == 0 else f"exited {item['code']}"
+            print(f"crossings: {item['name']} {verdict}, {item['cpu'] / 60:.1f} CPU-minutes", flush=True)
+            results.append(item)
+
+    text = summary(results)
+    with open(os.path.join(OUT, "summary.txt"), "w") as handle:
+        handle.write(text)
+    print(text)
+    failed = [item["name"] for item in results if item["code"] != 0]
+    if failed:
+        print("crossings: signoff sim failed in " + ", ".join(failed), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
