@@ -177,7 +177,7 @@ def code_errors(codes, planted):
 
 
 def parse_planted(text):
-    """Planted offsets in mV, one for each amplifier, positive where it favours a 1."""
+    """Planted offsets, one for each amplifier, positive where it favours a 1; only sign and order count."""
     try:
         values = [float(item) for item in text.split(",")]
     except ValueError:

@@ -50,19 +50,17 @@ cwire_ready READY 0 5f
 .save v(xmacro.tn2_0) v(xmacro.tn2_1) v(xmacro.tn2_2) v(xmacro.tn2_3) v(xmacro.tn2_4)
 .save v(xmacro.tn3_0) v(xmacro.tn3_1) v(xmacro.tn3_2) v(xmacro.tn3_3) v(xmacro.tn3_4)
 
-.control
-* plant input offsets of +40, -20, -40 and +20 mV (positive favours a 1)
-* A higher threshold on one input device weakens that side, so the amplifier favours the other. The
-* kit already sets delvto for its corner, so each shift is added to the value found there.
-let shift0 = @m.xmacro.xcore.xsa0.xinput_n.msky130_fd_pr__nfet_01v8[delvto] + 0.040
-let shift1 = @m.xmacro.xcore.xsa1.xinput_p.msky130_fd_pr__nfet_01v8[delvto] + 0.020
-let shift2 = @m.xmacro.xcore.xsa2.xinput_p.msky130_fd_pr__nfet_01v8[delvto] + 0.040
-let shift3 = @m.xmacro.xcore.xsa3.xinput_n.msky130_fd_pr__nfet_01v8[delvto] + 0.020
-alter @m.xmacro.xcore.xsa0.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = $&shift0
-alter @m.xmacro.xcore.xsa1.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift1
-alter @m.xmacro.xcore.xsa2.xinput_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift2
-alter @m.xmacro.xcore.xsa3.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = $&shift3
+* plant offsets of both signs and two sizes
+* An extra capacitor on one integration node slows that side, so the amplifier favours the other
+* side, as a threshold shift of its input device would. Net names survive extraction, so the same
+* capacitors plant the same offsets in drawn amplifiers. A positive offset, on the INN side,
+* favours a 1: +12, -6, -12 and +6 fF.
+cplant0 xmacro.xcore.xsa0.integrate_n 0 12f
+cplant1 xmacro.xcore.xsa1.integrate_p 0 6f
+cplant2 xmacro.xcore.xsa2.integrate_p 0 12f
+cplant3 xmacro.xcore.xsa3.integrate_n 0 6f
 
+.control
 * run to the rising edge after the last read (stop_ns in the stimulus)
 tran 0.5n 1284n
 
