@@ -44,19 +44,15 @@ cwire_ready READY 0 5f
 .save v(xmacro.xcore.wl8) v(xmacro.xcore.wl9) v(xmacro.xcore.wl10) v(xmacro.xcore.wl11)
 .save v(xmacro.xcore.wl12) v(xmacro.xcore.wl13) v(xmacro.xcore.wl14) v(xmacro.xcore.wl15)
 
-* input offset planted on every amplifier by a crossing run, so calibration drives each code to
-* full scale; the schematic's device names are needed, so such a run uses --schematic
-.param planted_mv=0
-.csparam planted = {planted_mv}
+* capacitance planted by a crossing run on every amplifier's INN integration node, about the
+* trim array's whole, so calibration drives every code to full scale; zero in every other run
+.param planted_ff=0
+cplant0 xmacro.xcore.xsa0.integrate_n 0 {planted_ff*1e-15 + 1e-21}
+cplant1 xmacro.xcore.xsa1.integrate_n 0 {planted_ff*1e-15 + 1e-21}
+cplant2 xmacro.xcore.xsa2.integrate_n 0 {planted_ff*1e-15 + 1e-21}
+cplant3 xmacro.xcore.xsa3.integrate_n 0 {planted_ff*1e-15 + 1e-21}
 
 .control
-if planted > 0
-  foreach amplifier 0 1 2 3
-    let shift = @m.xmacro.xcore.xsa{$amplifier}.xinput_n.msky130_fd_pr__nfet_01v8[delvto] + planted/1000
-    alter @m.xmacro.xcore.xsa{$amplifier}.xinput_n.msky130_fd_pr__nfet_01v8[delvto] = $&shift
-  end
-end
-
 * run to the rising edge after the last read (stop_ns in the stimulus)
 tran 0.5n 292n
 write read.raw

@@ -28,7 +28,7 @@ BENCHES = {
 
 # cases named by the design review, each a bench at a corner with its own settings
 SPECIAL = [
-    ("read", "ss_cold", ["--schematic", "--at", "planted_mv=80"], "read with every code driven to full scale"),
+    ("read", "ss_cold", ["--at", "planted_ff=40"], "read with every code driven to full scale"),
     ("plates", "ff_hot", [], "trim plates after calibration and 64 idle cycles"),
     ("plates", "ss_hot", [], "trim plates after calibration and 64 idle cycles"),
 ]
