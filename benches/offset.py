@@ -1,4 +1,5 @@
 """Sense amplifier offset and trim search"""
+import math
 import os
 import resource
 import re
@@ -12,25 +13,30 @@ from check_log import faults  # noqa: E402
 MAGNITUDE_BITS = 5
 FULL_CODE = (1 << MAGNITUDE_BITS) - 1
 
-# Codes of each side whose neighbours are compared for the step
-STEP_CODES = (0, 1, 2, 3, 15, 16)
-
 # Search span, the widest trim range (ss_cold) and 20 mV, and the resolution of every crossing
 SPAN_V = 0.110
 RESOLUTION_V = 0.2e-3
+
+# First bracket around a predicted crossing, doubled until it holds: fine next to a measured code,
+# wide where only the sign or the rough range is known
+BRACKET_V = 0.4e-3
+WIDE_BRACKET_V = 3e-3
+
+# Rough shift at full code, a starting point for the range search
+RANGE_GUESS_V = 0.040
 
 # A decision must sit outside 10% to 90% of vdd
 LEVEL_LOW = 0.1
 LEVEL_HIGH = 0.9
 
-PERIOD = 5.5e-9
-MAX_STEP = 100e-12
+# A longer step lets the two integration nodes take unequal truncation errors, worth several mV of offset at ff_hot
+MAX_STEP = 25e-12
 
 DECK = """* Sense amplifier offset
 .include "{header}"
 .include "{netlist}"
 
-.param period={period} release=0.5n connect=0.6n disconnect=1.4n fire=1.5n width=2.5n edge=50p
+.param period={period} fire={fire} width={width} edge={edge}
 
 * Bench drivers made of kit devices, the strength of buf_1 and buf_4
 .subckt drive_small A Y VDD VSS
@@ -50,8 +56,8 @@ xsecond_n Y mid VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 p
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-* Precharge until release and again after the firing
-vpcb_src pcb_src 0 pwl(0 0 {{release}} 0 {{release+edge}} {{vdd}} {{fire+width+0.1n}} {{vdd}} {{fire+width+0.1n+edge}} 0 {{period}} 0) r=0
+* Precharge bitlines and data lines until release and again from SE's fall
+vpcb_src pcb_src 0 pwl({pcb})
 rpcb pcb_src pcb_in 100
 xdrive_pcb pcb_in pcb vdd vss drive_large
 cw_pcb pcb vss 4f
@@ -62,10 +68,16 @@ rse se_src se_in 100
 xdrive_se se_in se vdd vss drive_large
 cw_se se vss 46f
 
-* Drive the column select, write pulse and read levels
-vhigh_src high_src 0 {{vdd}}
+* Select column 0 from connect until SE rises, so the data lines float while the amplifier fires
+vsel_src sel_src 0 pwl({sel})
+rsel sel_src sel_in 100
+xdrive_sel sel_in sel vdd vss drive_small
+
+* Mark reads, and hold the write pulse and other selects low
+vrd_src rd_src 0 pwl({rd})
+rrd rd_src rd_in 100
+xdrive_rd rd_in rd vdd vss drive_small
 vlow_src low_src 0 0
-xdrive_high high_src high vdd vss drive_small
 xdrive_low low_src low vdd vss drive_small
 
 * Load the selected bitline pair
@@ -75,7 +87,7 @@ cbl bl vss 9.6f
 cblb blb vss 9.6f
 
 * Set the bitlines to their levels through a switch that opens before SE rises
-vcell_src cell 0 pwl(0 0 {{connect}} 0 {{connect+edge}} 1 {{disconnect}} 1 {{disconnect+edge}} 0 {{period}} 0) r=0
+vcell_src cell 0 pwl({cell})
 vtarget_bl target_bl 0 {{vdd}}
 vtarget_blb target_blb 0 {{vdd}}
 scell_bl bl target_bl cell 0 cellswitch
@@ -83,18 +95,60 @@ scell_blb blb target_blb cell 0 cellswitch
 .model cellswitch sw vt=0.5 vh=0.1 ron=2k roff=1e12
 
 * Select column 0 and hold the others at vdd
-xmux bl vdd vdd vdd blb vdd vdd vdd high low low low low low dl dlb pcb vdd vss column_mux
+xmux bl vdd vdd vdd blb vdd vdd vdd sel low low low low low dl dlb pcb vdd vss column_mux
+cw_dl dl vss 1f
+cw_dlb dlb vss 1f
 
 * Drive the trim code
 {code_sources}
 * Load the amplifier with its output buffers
-xsa dl dlb se high {tp} {tn} out dec vdd vss sense_amp
+xsa dl dlb se rd {tp} {tn} out dec vdd vss sense_amp
 cload_out out vss 4.4f
 cload_dec dec vss 4.2f
 
 .ic v(out)=0 v(xsa.out_b)={{vdd}} v(dec)=0 v(xsa.dec_b)={{vdd}}
 .end
 """
+
+
+# Times of each cycle, in seconds
+# SE stays high for 3 ns, about as long as in the macro, because a trial near the crossing with one
+# side fully trimmed takes 2.7 ns to resolve at ss_cold. The 3 ns low phase restores that side's node.
+PERIOD = 6.0e-9
+RELEASE = 0.5e-9
+CONNECT = 0.6e-9
+DISCONNECT = 1.4e-9
+FIRE = 1.5e-9
+WIDTH = 3.0e-9
+EDGE = 50e-12
+
+
+def waveforms(vdd, read):
+    """Corners of the precharge, select, read-mark and cell-switch waveforms over two cycles.
+
+    A read releases the precharge, selects the column and sets the bitlines before SE, and deselects at SE's
+    rise. Calibration holds every precharge on and every select and wordline off.
+    """
+    def pulse(low, high, start, stop):
+        points = []
+        for cycle in range(2):
+            shift = cycle * PERIOD
+            points += [(shift + start, low), (shift + start + EDGE, high), (shift + stop, high), (shift + stop + EDGE, low)]
+        return [(0.0, low)] + points + [(2 * PERIOD, low)]
+
+    if not read:
+        return {"pcb": [(0.0, 0.0), (2 * PERIOD, 0.0)], "sel": [(0.0, 0.0), (2 * PERIOD, 0.0)],
+                "rd": [(0.0, 0.0), (2 * PERIOD, 0.0)], "cell": [(0.0, 0.0), (2 * PERIOD, 0.0)]}
+    return {"pcb": pulse(0.0, vdd, RELEASE, FIRE + WIDTH), "sel": pulse(0.0, vdd, CONNECT, FIRE),
+            "rd": [(0.0, vdd), (2 * PERIOD, vdd)], "cell": pulse(0.0, 1.0, CONNECT, DISCONNECT)}
+
+
+def pwl_text(points):
+    """The points of a waveform as ngspice PWL pairs."""
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("PWL times must rise")
+    return " ".join(f"{time:.4g} {value:.6g}" for time, value in points)
 
 
 class SimulationError(Exception):
@@ -128,27 +182,56 @@ def trim_search(decide):
     return magnitude if side_p else -magnitude
 
 
-def find_crossing(decide, low, high, resolution):
-    """Input differential where decide(differential) turns from 0 to 1, by bisection between low and high."""
-    if not low < high:
-        raise ValueError("the search needs low below high")
-    if decide(low) or not decide(high):
-        raise CrossingNotFound(f"no crossing between {low * 1e3:.1f} mV and {high * 1e3:.1f} mV")
-    while high - low > resolution:
-        middle = (low + high) / 2
+def find_crossing_near(decide, guess, bracket, resolution, low, high):
+    """Input differential where decide(differential) turns from 0 to 1, searched outward from guess in
+    doubling steps within low and high, then bisected to the resolution."""
+    if not low <= guess <= high:
+        raise ValueError("the guess lies outside the search span")
+    if bracket <= 0:
+        raise ValueError("the bracket must be positive")
+    if decide(guess):
+        upper, width = guess, bracket
+        while True:
+            lower = max(low, upper - width)
+            if not decide(lower):
+                break
+            if lower == low:
+                raise CrossingNotFound(f"no crossing above {low * 1e3:.1f} mV")
+            upper, width = lower, 2 * width
+    else:
+        lower, width = guess, bracket
+        while True:
+            upper = min(high, lower + width)
+            if decide(upper):
+                break
+            if upper == high:
+                raise CrossingNotFound(f"no crossing below {high * 1e3:.1f} mV")
+            lower, width = upper, 2 * width
+    while upper - lower > resolution:
+        middle = (lower + upper) / 2
         if decide(middle):
-            high = middle
+            upper = middle
         else:
-            low = middle
-    return (low + high) / 2
+            lower = middle
+    return (lower + upper) / 2
 
 
 def largest_step(offsets):
-    """Largest change between codes that differ by one, from {code: offset}."""
-    steps = [abs(offsets[code + 1] - offsets[code]) for code in offsets if code + 1 in offsets]
-    if not steps:
-        raise ValueError("no two adjacent codes were measured")
-    return max(steps)
+    """Largest change between neighbouring codes, as (size, code, code + 1), from {code: offset} of every code."""
+    expected = set(range(-FULL_CODE, FULL_CODE + 1))
+    if set(offsets) != expected:
+        missing = sorted(expected - set(offsets))
+        extra = sorted(set(offsets) - expected)
+        raise ValueError(f"offsets of every code from {-FULL_CODE} to {FULL_CODE} are needed "
+                         f"(missing {missing}, unexpected {extra})")
+    worst = None
+    for code in range(-FULL_CODE, FULL_CODE):
+        step = offsets[code + 1] - offsets[code]
+        if not math.isfinite(step):
+            raise ValueError(f"offset at code {code} or {code + 1} is not a number")
+        if worst is None or abs(step) > worst[0]:
+            worst = (abs(step), code, code + 1)
+    return worst
 
 
 def needed_side(untrimmed):
@@ -188,6 +271,7 @@ class Amplifier:
         self.vdd = vdd
         self.log = open(log, "w")
         self.trials = 0
+        self.read = True
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck], stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command("save v(dec)")
@@ -209,11 +293,21 @@ class Amplifier:
             raise SimulationError("ngspice reported " + ", ".join(found))
         return output
 
-    def decide(self, code, differential):
-        """Second decision of two firings: 1 when the amplifier reads INP above INN."""
+    def decide(self, code, differential, read=True):
+        """Second decision of two firings: 1 when the amplifier reads INP above INN.
+
+        A read applies the split to the bitlines and floats the data lines from SE's rise. A calibration
+        trial fires with every line precharged, so it takes no split.
+        """
+        if not read and differential:
+            raise ValueError("a calibration trial has no input split")
         tp, tn = code_bits(code)
         levels = [f"alter vtp{bit}_src dc={tp[bit] * self.vdd}" for bit in range(MAGNITUDE_BITS)]
         levels += [f"alter vtn{bit}_src dc={tn[bit] * self.vdd}" for bit in range(MAGNITUDE_BITS)]
+        if read != self.read:
+            for name, points in waveforms(self.vdd, read).items():
+                levels.append(f"alter v{name}_src pwl = [ {pwl_text(points)} ]")
+            self.read = read
         levels.append(f"alter vtarget_bl dc={self.vdd - max(0.0, -differential):.7f}")
         levels.append(f"alter vtarget_blb dc={self.vdd - max(0.0, differential):.7f}")
         self.command("\n".join(levels))
@@ -221,8 +315,10 @@ class Amplifier:
         self.trials += 1
         return decision(read_value(output, "last"), self.vdd)
 
-    def offset(self, code, low, high):
-        return find_crossing(lambda differential: self.decide(code, differential), low, high, RESOLUTION_V)
+    def offset_near(self, code, guess, bracket=BRACKET_V):
+        guess = min(max(guess, -SPAN_V), SPAN_V)
+        return find_crossing_near(lambda differential: self.decide(code, differential), guess, bracket,
+                                  RESOLUTION_V, -SPAN_V, SPAN_V)
 
     def close(self):
         try:
@@ -260,48 +356,55 @@ def environment():
     return told
 
 
+def predict(offsets, code):
+    """Expected offset at code from the codes just below it on the same side."""
+    sign = 1 if code > 0 else -1
+    known = [offsets.get(code - sign * back) for back in (1, 2, 3) if sign * (code - sign * back) >= 0]
+    known = [value for value in known if value is not None]
+    if len(known) == 3:
+        # steps alternate with the least significant bit, so the step two codes back is the better guess
+        return known[0] + known[1] - known[2]
+    if len(known) == 2:
+        return 2 * known[0] - known[1]
+    if known:
+        return known[0]
+    raise ValueError(f"no code below {code} is measured")
+
+
 def measure(amplifier, sampled):
     """Figures of one run, in mV."""
-    span = SPAN_V
 
-    # search the untrimmed offset, then run the logic's search
-    untrimmed = amplifier.offset(0, -span, span)
+    # search the untrimmed offset in a read
+    untrimmed = amplifier.offset_near(0, 0.0, WIDE_BRACKET_V)
     print(f"offset: untrimmed offset {untrimmed * 1e3:.2f} mV", flush=True)
 
-    code = trim_search(lambda trial: amplifier.decide(trial, 0.0))
+    # run the logic's search as calibration does, with every line precharged
+    code = trim_search(lambda trial: amplifier.decide(trial, 0.0, read=False))
     print(f"offset: trim search reached code {code:+d}", flush=True)
 
-    # bracket a crossing near its expected place first, to save trials
-    def near(code, guess, width=0.015):
-        try:
-            return amplifier.offset(code, guess - width, guess + width)
-        except CrossingNotFound:
-            return amplifier.offset(code, -span, span)
-
-    residual = near(code, 0.0)
-    print(f"offset: residual {residual * 1e3:.2f} mV at code {code:+d}", flush=True)
+    residual = amplifier.offset_near(code, 0.0, WIDE_BRACKET_V)
+    print(f"offset: residual {residual * 1e3:.2f} mV at code {code:+d} in a read", flush=True)
 
     # measure the range on the side that the offset needs
     side = needed_side(untrimmed)
-    full = amplifier.offset(side * FULL_CODE, -span, span)
+    full = amplifier.offset_near(side * FULL_CODE, untrimmed + side * RANGE_GUESS_V, WIDE_BRACKET_V)
     print(f"offset: {full * 1e3:.2f} mV at full code {side * FULL_CODE:+d}", flush=True)
     figures = {"residual_mv": abs(residual) * 1e3, "untrimmed_mv": abs(untrimmed) * 1e3,
                "range_margin_mv": range_margin(untrimmed, full) * 1e3}
     if sampled:
         return figures
 
-    # compare neighbouring codes on both sides
-    offsets = {0: untrimmed}
+    # walk every code of both sides in a read
+    offsets = {0: untrimmed, side * FULL_CODE: full}
     for sign in (1, -1):
-        previous = untrimmed
-        for magnitude in STEP_CODES[1:]:
+        for magnitude in range(1, FULL_CODE + 1):
             trial = sign * magnitude
-            guess = previous if magnitude - 1 in STEP_CODES else untrimmed + sign * abs(full - untrimmed) * magnitude / FULL_CODE
-            offsets[trial] = near(trial, guess)
-            previous = offsets[trial]
+            if trial not in offsets:
+                offsets[trial] = amplifier.offset_near(trial, predict(offsets, trial))
             print(f"offset: {offsets[trial] * 1e3:.2f} mV at code {trial:+d}", flush=True)
-    sides = [{magnitude: offsets[sign * magnitude] for magnitude in STEP_CODES} for sign in (1, -1)]
-    figures["step_mv"] = max(largest_step(side) for side in sides) * 1e3
+    step, lower, upper = largest_step(offsets)
+    print(f"offset: largest step {step * 1e3:.2f} mV between codes {lower:+d} and {upper:+d}", flush=True)
+    figures["step_mv"] = step * 1e3
     return figures
 
 
@@ -314,14 +417,16 @@ def main():
     deck = os.path.join(folder, "offset.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(header=os.path.abspath(told["header"]), netlist=os.path.abspath(told["netlist"]),
-                                 period=PERIOD, code_sources=code_sources(), tp=tp, tn=tn))
+                                 period=PERIOD, fire=FIRE, width=WIDTH, edge=EDGE,
+                                 code_sources=code_sources(), tp=tp, tn=tn,
+                                 **{name: pwl_text(points) for name, points in waveforms(told["vdd"], True).items()}))
 
     print(f"offset: corner {told['corner']}, seed {told['seed'] or 'none'}", flush=True)
     start = time.process_time()
     amplifier = Amplifier(deck, os.path.join(folder, "offset.log"), told["vdd"])
     try:
         figures = measure(amplifier, sampled=bool(told["seed"].strip()))
-    except (SimulationError, CrossingNotFound) as error:
+    except (SimulationError, CrossingNotFound, ValueError) as error:
         raise SystemExit(f"offset: {error}; see {os.path.join(folder, 'offset.log')}")
     finally:
         amplifier.close()

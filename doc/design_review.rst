@@ -3,10 +3,12 @@ Design review
 
 The plan of tatsensecal was reviewed before design by reading it against the
 specification and the kit's model files. A second reading of the plan added
-the cases S1 to S4. Each finding is listed with its failing case, its
-severity, the fix taken and the test or run that covers it. A run named here
-is a bench of ``signoff/tatsensecal.toml`` unless the table says otherwise,
-and "pending" means the item stands in ``signoff/pending``.
+the cases S1 to S4, and a reading of the design as first built added the D
+cases, of which the table holds those that the sense amplifier covers. Each
+finding is listed with its failing case, its severity, the fix taken and the
+test or run that covers it. A run named here is a bench of
+``signoff/tatsensecal.toml`` unless the table says otherwise, and "pending"
+means the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -42,22 +44,27 @@ and "pending" means the item stands in ``signoff/pending``.
      - Trim step with the input gates at VDD and a switch as tail: Id/gm of
        0.4 to 0.7 V makes one unit worth 11 to 17 mV.
      - serious
-     - Current-limiting tail, input pair at gm/Id of 13.5 /V or more
-       (sense bench ``pair_gmid``), 25 fF integration nodes.
-     - offset bench ``step_mv`` at the five corners
+     - Current-limiting tail (a 0.42/0.3 device with its gate at VDD),
+       input pair 4.0/0.5 at gm/Id of 8 to 13 /V over the corners (sense
+       bench ``pair_gmid``), integration nodes of 24 to 27 fF, most of it
+       the off units' own load, and a least significant bit of about half a
+       unit.
+     - offset bench ``step_mv`` over all 62 adjacent pairs at the five
+       corners
    * - R4
      - An off trim unit floats and is pumped by its node.
      - serious
      - Every plate is tied in both states: an off unit's plate follows the
-       node through a PMOS, an on unit's plate sits at VSS. Codes change
-       only while SE is low, a cycle before two firings.
+       node through its own PMOS, an on unit's plate sits at VSS. Codes
+       change only while SE is low, a cycle before two firings; the offset
+       bench runs every calibration trial that way.
      - The probe of the plates after calibration and idle cycles is not
        built (pending).
    * - R5
      - The series least significant bit leaves a node that touches only
        capacitors, so the operating point is singular.
      - serious
-     - The switch sits between the two series units.
+     - The switch, a transmission gate, sits between the two series units.
      - every bench fails on a singular matrix or a transient operating
        point (``benches/check_log.py``); offset bench at tt
    * - R6
@@ -112,20 +119,22 @@ and "pending" means the item stands in ``signoff/pending``.
    * - R13
      - Trim range compresses at full code and with low MIM.
      - minor
-     - Range measured at ff_hot with the real log law.
-     - offset bench ``range_margin_mv`` at ff_hot
+     - Range measured at every corner in a read, at full code on the side
+       that each sample needs.
+     - offset bench ``range_margin_mv``, 20 samples at every corner
    * - R14
      - Near-minimum latch devices give 55 mV of Vt sigma.
      - minor
-     - Double-tail latch whose latch devices are divided by the integration
-       gain; input pair 8/0.3.
+     - Double-tail latch whose latch devices (0.84/0.15) are divided by the
+       integration gain; input pair 4.0/0.5.
      - offset bench ``untrimmed_mv``, 20 samples at every corner
    * - R15
      - An offset beyond the trim range leaves a stale crossing.
      - minor
      - A missing crossing fails the run; the search spans the range plus
        20 mV.
-     - ``tests/test_offset.py`` (crossing beyond the span must fail)
+     - ``tests/test_offset.py`` (a search that leaves the span or meets an
+       inverted decision must fail)
    * - R16
      - Read access at ss_cold with the code at full scale.
      - minor
@@ -176,3 +185,25 @@ and "pending" means the item stands in ``signoff/pending``.
      - A decision latch (DEC) with balanced loading loads at every firing and
        holds until the next; it reaches the logic through a kit buffer.
      - sense bench (DEC after every firing, RD high and low)
+   * - D3
+     - Trim step at high codes: only codes 0 to 3 and 15 to 16 were
+       measured, and the carries at 23/24 and 27/28 could pass 8 mV unseen.
+     - serious
+     - Every adjacent pair of both sides is measured. Every unit of bits 1
+       to 4 has its own switch and follower, so the load of an off unit
+       scales with the bit and the carries stay binary.
+     - offset bench ``step_mv`` over 62 pairs at the five corners, runs
+       without samples
+   * - D6
+     - Sense-amplifier kickback drags the data lines and bitlines after SE
+       and lifts them above VDD when SE falls.
+     - serious
+     - Input pair 4.0/0.5 in place of 8/0.3, and the tail is stopped at
+       the decision, so the integration nodes fall about 1 V instead of to
+       VSS. Turning the column gates off at SE and keeping the data-line
+       precharge on while the nodes reset are changes of the column mux and
+       decoder; the offset and sense benches already drive the amplifier
+       that way.
+     - sense bench ``dl_float_mv``, ``dl_split_mv`` and ``dl_lift_mv`` at
+       the five corners with the data lines floating from SE; the read
+       bench's extremes are not run here

@@ -67,7 +67,8 @@ The largest step between adjacent codes is 6.0 mV at tt, 5.9 mV at ss_hot,
 against a budget of 5 mV and a limit of 8 mV. The step is largest between
 codes 15 and 16, because the least significant bit is weak (the junctions of
 its upper switch load the node when it is off) and the shift grows faster
-than linearly with added capacitance at ff_hot. It is still open.
+than linearly with added capacitance at ff_hot. See the entry on carries
+below for the fix.
 
 Planted offsets replaced the kit's threshold shift
 --------------------------------------------------
@@ -86,3 +87,127 @@ against the 3 pJ limit. By estimate, the row wordline and the replica
 wordline, each loaded by sixteen 0.42/2.0 access gate pairs, take about
 0.9 pJ, and the eight 25 fF integration nodes, which discharge fully in
 every firing, about 0.65 pJ. It is still open.
+
+Latch stage drew current through the whole integration
+------------------------------------------------------
+
+The first redesign kept the latch stage of the first build, whose PMOS tail
+turns on with SE while the release devices still hold both latch nodes low.
+With the tail stopped at the decision and 25 fF nodes, the latch supply took
+134 fJ of a 0.31 pJ firing at tt, a current of about 50 uA for 1.2 ns (sense
+bench at tt, with the amplifier's supply split by stage during design). A
+weaker tail only let the nodes fall further before the latch let go. The
+latch stage is now fed through two low-threshold PMOS devices whose gates are
+the integration nodes, in series with a cross-coupled PMOS pair, so it draws
+nothing until a node has fallen about 0.4 V. Standard-threshold devices in
+the same place waited for a fall of 1.35 V (sense bench at tt), because their
+threshold is near 0.8 V. The latch supply now takes about 30 fJ a firing.
+
+Latch node held high through the reset
+--------------------------------------
+
+In the first cut of the tail stop, the release path of each latch node had a
+series device gated by the decision. A node left high at the end of a firing
+turned its own series device off, so nothing pulled it low during the reset,
+the decision stayed set and the tail never started again (sense bench at tt:
+the integration nodes moved 0.08 V and 18 latch checks failed). Each latch
+node now has a clear device gated by the inverted SE.
+
+Trim carries off binary
+-----------------------
+
+The new offset bench walks all 62 adjacent pairs. On the first-built array it
+gave 6.30 mV between codes 15 and 16 at tt and 5 to 6 mV at every carry
+(offset bench at tt, run without samples). An off unit loads the node with its
+follower's channel and the switch junctions, about 1.5 fF, and these did not
+scale with the bit because the upper bits shared one follower and a scaled
+switch. Every unit of bits 1 to 4 now has its own minimum switch and
+follower, so the load of an off unit scales with the weight, and the carries
+follow the steps beside them (offset bench at tt after the fix below: steps
+of 1.6 to 2.95 mV over all 62 pairs).
+
+Least significant bit lost at ss_cold
+-------------------------------------
+
+After that change the least significant bit moved the offset by only 0.3 to
+0.7 mV at ss_cold, against 1.7 to 4.35 mV for the carry steps (offset bench at
+ss_cold, run without samples). When the bit is on, the middle of the series
+pair floats near VDD/2, and there a PMOS pass device with its gate at VSS is
+off once its threshold is near 0.9 V. A transmission gate raised the bit only
+to 0.6 to 1.9 mV, because at 1.62 V and -40 C both of its devices are nearly
+off at VDD/2. The lower plates of the bit are now held at VDD while it is
+off, so the middle starts at VDD when the bit turns on and stays above 1 V,
+where a PMOS passes it, and leakage pulls it only toward VDD. A second lower
+unit brings the bit from a quarter to about half of a unit's shift, because
+an off unit's own load leaves a unit worth only about 1.4 fF. The steps are
+now 1.35 to 4.3 mV at ss_cold.
+
+Offset bench time step too long for the new amplifier
+-----------------------------------------------------
+
+With a 100 ps step limit, the decision at ff_hot was not monotonic in the
+input: a scan from -3 to +9 mV in 1 mV steps flipped five times, and the
+bisection reported a false offset of 6.6 mV (offset bench at ff_hot, design
+runs). The two integration nodes took different truncation errors while they
+fell 1.5 V/ns. A limit of 40 ps gave a monotonic scan, and 20 ps and 10 ps
+agreed to 0.25 mV, so the bench now uses 25 ps. This costs about half as much
+CPU time again for each trial.
+
+Bench operating point needed gmin stepping
+------------------------------------------
+
+The first version of the calibration condition multiplied the precharge,
+select and cell waveforms by a condition voltage in B sources. At ss_hot its
+operating point failed dynamic gmin stepping in the first trial (offset bench
+at ss_hot); the first-built amplifier failed the same way in that deck. The
+bench now holds each waveform as a PWL source and swaps its corners with
+alter when the condition changes.
+
+Dead time before integration
+----------------------------
+
+With the SE switch at the bottom of the tail stack, the stack's nodes charged
+up while SE was low, and the integration nodes did not start to fall until
+300 ps after SE at ss_hot (sense bench at ss_hot). The switch now sits at the
+top of the stack, whose lower nodes are discharged through the current
+limiter.
+
+Balanced latch still resolving when SE fell
+-------------------------------------------
+
+Near its crossing with code -29 at ss_cold, the latch reached its balance
+point 1.7 ns after SE and was still resolving when SE fell 2.5 ns after it.
+The clear then cut the set pulse short and left the decision latch at its
+own balance point, 0.76 V on both outputs, which fails the bench (offset
+bench at ss_cold, run without samples). The node on the heavily trimmed side
+falls slowly, so the latch nodes rise slowly, and at -40 C the minimum latch
+devices regenerate with a time constant near 150 ps. The latch pairs are now
+0.84 um wide, the reset devices 0.84 um wide (a fully trimmed node had not
+recovered 70 mV of its fall in the 3 ns low phase), and the offset bench holds
+SE high for 3 ns, about as long as the macro does.
+
+Trim range short at ff_hot
+--------------------------
+
+With a 6.0/0.15 input pair, the full code moved the offset by 29 mV at ff_hot,
+and sample 20 had an untrimmed offset of 28.2 mV, so 0.5 mV was missing
+(offset bench, 20 samples at ff_hot). The MIM is about 25% low there while an
+off unit's load is not, so a unit moves the offset by about half as much as
+at tt, and the offset spread is widest there. The input pair is now 4.0/0.5.
+Its longer channel cut sample 20's offset to 22 mV, and its lower gm/Id
+raises the shift of every unit, so the range at ff_hot is now 48 mV and
+sample 20 keeps 23.3 mV (offset bench, 20 samples at every corner). The cost
+is a slower integration and more kickback (SE to OUT 1.63 ns at ss_hot, data
+lines moving up to 341 mV while they float).
+
+Energy and SE timing above their budgets
+----------------------------------------
+
+A firing that repeats the previous data takes 0.143 pJ at tt, and one that
+raises OUT and DEC takes 0.184 pJ, against 0.13 pJ (sense bench at tt). The
+integration nodes take about 90 fJ of it: about 25 fF each, most of it the
+off units' own load, falling about 1.1 V. SE to OUT is 1.43 ns at ss_cold and
+1.63 ns at ss_hot with a 40 mV split, against 1.2 ns. More tail current is
+faster but lets the nodes fall further before the latch stops the tail: with
+39 uA a side at ss_hot SE to DEC was 1.20 ns, but 0.186 pJ a repeated firing
+at tt (sense bench, design runs). It is still open.

@@ -18,30 +18,6 @@ def amplifier_model(offset_v, shift_per_code_v):
     return decide
 
 
-# Crossing search
-def test_crossing_found_at_known_offset():
-    decide = amplifier_model(0.0123, 0.0)
-    found = offset.find_crossing(lambda dv: decide(0, dv), -0.1, 0.1, 0.1e-3)
-    assert found == pytest.approx(0.0123, abs=0.1e-3)
-
-
-def test_crossing_keeps_sign():
-    decide = amplifier_model(-0.0123, 0.0)
-    found = offset.find_crossing(lambda dv: decide(0, dv), -0.1, 0.1, 0.1e-3)
-    assert found == pytest.approx(-0.0123, abs=0.1e-3)
-
-
-def test_crossing_beyond_span_fails():
-    decide = amplifier_model(0.15, 0.0)
-    with pytest.raises(offset.CrossingNotFound):
-        offset.find_crossing(lambda dv: decide(0, dv), -0.1, 0.1, 0.1e-3)
-
-
-def test_inverted_decision_fails():
-    with pytest.raises(offset.CrossingNotFound):
-        offset.find_crossing(lambda dv: int(dv < 0), -0.1, 0.1, 0.1e-3)
-
-
 # Trim search, as the logic runs it
 def test_search_reaches_code_on_the_p_side():
     # offset favours 1 by 10.5 mV and each code moves it 1 mV up, so code +10 leaves 0.5 mV
@@ -70,6 +46,52 @@ def test_search_saturates_at_full_code():
     assert offset.trim_search(lambda code: decide(code, 0.0)) == 31
 
 
+def test_calibration_trial_takes_no_split():
+    with pytest.raises(ValueError):
+        offset.Amplifier.decide(None, 3, 0.002, read=False)
+
+
+# Read and calibration waveforms
+def level_at(points, time):
+    """Value of a PWL waveform at a time, by linear interpolation."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise ValueError("time outside the waveform")
+
+
+def test_read_waveforms_float_the_data_lines_from_se():
+    print("read waveforms at 1.8 V")
+    shapes = offset.waveforms(1.8, True)
+    for cycle in range(2):
+        shift = cycle * offset.PERIOD
+        # precharged before release, released through the firing, back on after SE falls
+        assert level_at(shapes["pcb"], shift + 0.1e-9) == pytest.approx(0.0)
+        assert level_at(shapes["pcb"], shift + offset.FIRE + 1e-9) == pytest.approx(1.8)
+        assert level_at(shapes["pcb"], shift + offset.FIRE + offset.WIDTH + 0.2e-9) == pytest.approx(0.0)
+        # selected while the bitlines are set, deselected from SE's rise
+        assert level_at(shapes["sel"], shift + 1.0e-9) == pytest.approx(1.8)
+        assert level_at(shapes["sel"], shift + offset.FIRE + 0.1e-9) == pytest.approx(0.0)
+        assert level_at(shapes["cell"], shift + 1.0e-9) == pytest.approx(1.0)
+        assert level_at(shapes["cell"], shift + offset.FIRE) == pytest.approx(0.0)
+    assert level_at(shapes["rd"], 3e-9) == pytest.approx(1.8)
+
+
+def test_calibration_waveforms_hold_every_line_precharged():
+    shapes = offset.waveforms(1.62, False)
+    for time in (0.1e-9, offset.FIRE, offset.FIRE + 1e-9, offset.PERIOD + offset.FIRE):
+        assert level_at(shapes["pcb"], time) == 0.0
+        assert level_at(shapes["sel"], time) == 0.0
+        assert level_at(shapes["cell"], time) == 0.0
+        assert level_at(shapes["rd"], time) == 0.0
+
+
+def test_pwl_text_needs_rising_times():
+    assert offset.pwl_text([(0.0, 0.0), (1e-9, 1.8)]) == "0 0 1e-09 1.8"
+    with pytest.raises(ValueError):
+        offset.pwl_text([(0.0, 0.0), (1e-9, 1.8), (1e-9, 0.0)])
+
+
 def test_code_bits():
     assert offset.code_bits(5) == ([1, 0, 1, 0, 0], [0] * 5)
     assert offset.code_bits(-18) == ([0] * 5, [0, 1, 0, 0, 1])
@@ -77,20 +99,106 @@ def test_code_bits():
         offset.code_bits(32)
 
 
-# Step and range
-def test_largest_step_either_order():
-    assert offset.largest_step({0: 0.0, 1: 0.002, 2: 0.007, 3: 0.008}) == pytest.approx(0.005)
-    assert offset.largest_step({0: 0.0, 1: 0.005, 2: 0.007, 3: 0.008}) == pytest.approx(0.005)
-    assert offset.largest_step({0: 0.0, 1: -0.005, 2: -0.006}) == pytest.approx(0.005)
+# Crossing searched from a prediction
+def test_near_search_finds_crossing_above_and_below_the_guess():
+    decide = amplifier_model(0.0123, 0.0)
+    for guess in (0.0, 0.0115, 0.0131, 0.030):
+        print(f"near search from {guess * 1e3:.1f} mV")
+        found = offset.find_crossing_near(lambda dv: decide(0, dv), guess, 1.6e-3, 0.1e-3, -0.1, 0.1)
+        assert found == pytest.approx(0.0123, abs=0.1e-3)
 
 
-def test_largest_step_skips_codes_apart():
-    assert offset.largest_step({0: 0.0, 1: 0.001, 15: 0.030, 16: 0.033}) == pytest.approx(0.003)
+def test_near_search_keeps_sign():
+    decide = amplifier_model(-0.0417, 0.0)
+    found = offset.find_crossing_near(lambda dv: decide(0, dv), -0.035, 1.6e-3, 0.1e-3, -0.1, 0.1)
+    assert found == pytest.approx(-0.0417, abs=0.1e-3)
 
 
-def test_largest_step_needs_neighbours():
+def test_near_search_beyond_span_fails():
+    decide = amplifier_model(0.15, 0.0)
+    with pytest.raises(offset.CrossingNotFound):
+        offset.find_crossing_near(lambda dv: decide(0, dv), 0.09, 1.6e-3, 0.1e-3, -0.1, 0.1)
+    with pytest.raises(offset.CrossingNotFound):
+        offset.find_crossing_near(lambda dv: int(dv > -0.15), -0.09, 1.6e-3, 0.1e-3, -0.1, 0.1)
+
+
+def test_near_search_inverted_decision_fails():
+    with pytest.raises(offset.CrossingNotFound):
+        offset.find_crossing_near(lambda dv: int(dv < 0), 0.0, 1.6e-3, 0.1e-3, -0.1, 0.1)
+
+
+def test_near_search_needs_guess_inside_span():
     with pytest.raises(ValueError):
-        offset.largest_step({0: 0.0, 2: 0.004})
+        offset.find_crossing_near(lambda dv: int(dv > 0), 0.2, 1.6e-3, 0.1e-3, -0.1, 0.1)
+
+
+def test_prediction_follows_the_alternating_steps():
+    offsets = {0: 0.0, 1: 0.001, 2: 0.004, 3: 0.005}
+    assert offset.predict(offsets, 4) == pytest.approx(0.008)
+    assert offset.predict({0: 0.0, -1: -0.002}, -2) == pytest.approx(-0.004)
+    assert offset.predict({0: 0.003, 1: 0.001}, -1) == pytest.approx(0.003)
+
+
+# Step and range
+def linear_offsets(step_p, step_n, start=0.0):
+    """{code: offset} of every code with a constant step on each side."""
+    offsets = {0: start}
+    for magnitude in range(1, offset.FULL_CODE + 1):
+        offsets[magnitude] = start + step_p * magnitude
+        offsets[-magnitude] = start - step_n * magnitude
+    return offsets
+
+
+def test_largest_step_known_answer():
+    print("largest step of constant 3 mV and 2 mV sides")
+    size, lower, upper = offset.largest_step(linear_offsets(0.003, 0.002))
+    assert size == pytest.approx(0.003)
+    assert lower > 0 and upper == lower + 1
+
+
+def test_largest_step_names_its_codes_in_both_orders():
+    offsets = linear_offsets(0.003, 0.003)
+    for code in range(16, offset.FULL_CODE + 1):
+        offsets[code] += 0.004
+    assert offset.largest_step(offsets) == pytest.approx((0.007, 15, 16))
+
+    offsets = linear_offsets(0.003, 0.003)
+    offsets[-1] -= 0.0035
+    for code in range(-offset.FULL_CODE, -1):
+        offsets[code] -= 0.0035
+    assert offset.largest_step(offsets) == pytest.approx((0.0065, -1, 0))
+
+    offsets = linear_offsets(0.003, 0.003)
+    offsets[-offset.FULL_CODE] -= 0.005
+    offsets[offset.FULL_CODE] += 0.001
+    assert offset.largest_step(offsets) == pytest.approx((0.008, -offset.FULL_CODE, 1 - offset.FULL_CODE))
+
+
+def test_largest_step_takes_size_of_a_reversed_step():
+    offsets = linear_offsets(0.003, 0.003)
+    for code in range(20, offset.FULL_CODE + 1):
+        offsets[code] -= 0.0075
+    assert offset.largest_step(offsets) == pytest.approx((0.0045, 19, 20))
+
+
+def test_largest_step_needs_every_code():
+    offsets = linear_offsets(0.003, 0.003)
+    del offsets[17]
+    with pytest.raises(ValueError):
+        offset.largest_step(offsets)
+    with pytest.raises(ValueError):
+        offset.largest_step({0: 0.0, 1: 0.001, 2: 0.002})
+
+
+def test_largest_step_rejects_garbled_offsets():
+    offsets = linear_offsets(0.003, 0.003)
+    offsets[9] = float("nan")
+    with pytest.raises(ValueError):
+        offset.largest_step(offsets)
+    offsets = linear_offsets(0.003, 0.003)
+    offsets[40] = 0.1
+    with pytest.raises(ValueError):
+        offset.largest_step(offsets)
 
 
 def test_needed_side_follows_sign():

@@ -61,6 +61,10 @@ energy and standby leakage leave out the logic's own flip-flops and gates;
 they include the kit cells at the logic boundary (pin buffers, the reference
 flip-flop and the core's input buffers).
 
+The sense amplifier and its trim arrays were redesigned after the function,
+read, snm and standby runs below, so those rows still describe the amplifier
+as first built; the offset and sense rows come from the redesigned one.
+
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Bit errors of 272 | 0 at tt, ss_cold, ss_hot, ff_hot and sf_hot | 0 | function bench at each corner |
@@ -70,9 +74,14 @@ flip-flop and the core's input buffers).
 | Bitline and data-line differential at SE | 195 and 141 mV (tt), 293 and 217 mV (ss_cold), 120 and 88 mV (ss_hot) | | read bench |
 | Read SNM, worst of 50 samples | 311 mV (sf_hot) to 414 mV (tt) | 80 mV | snm bench, 50 samples a corner |
 | Write margin, worst of 50 samples | 484 mV (ss_hot) to 593 mV (tt) | 200 mV (own row) | snm bench, 50 samples a corner |
-| Trim step, largest | 5.1 mV (ss_cold) to 7.9 mV (ff_hot) | 8 mV | offset bench, runs without samples |
-| Residual offset after trim, worst of 20 samples | 5.9 mV (tt, sample 10) | 8 mV | offset bench, 20 samples at every corner (CI run) |
-| Trim range left beyond the offset, worst of 20 samples | 31 mV (ff_hot) | 0 | offset bench, 20 samples at every corner (CI run) |
+| Trim step, largest of all 62 adjacent pairs | 2.4 mV (ff_hot) to 4.3 mV (ss_cold, codes -1 and 0) | 8 mV | offset bench, runs without samples |
+| Residual offset after trim, worst of 20 samples | 2.2 mV (sf_hot) to 4.2 mV (ff_hot, sample 14) | 8 mV | offset bench, 20 samples at every corner |
+| Trim range left beyond the offset, worst of 20 samples | 23.3 mV (ff_hot, sample 20) to 61.4 mV (ss_cold) | 0 | offset bench, 20 samples at every corner |
+| Untrimmed offset, worst of 20 samples | 11.5 mV (ss_cold) to 22.2 mV (ff_hot) | | offset bench, 20 samples at every corner |
+| Sense amplifier energy per firing, 100 mV split, own supply | 0.143 pJ repeating the data, 0.184 pJ raising OUT and DEC (not met) | 0.13 pJ budget | sense bench at tt |
+| SE to OUT and to DEC, 40 mV split | 1.43 and 1.41 ns (ss_cold), 1.63 and 1.60 ns (ss_hot) (not met) | 1.2 ns budget | sense bench |
+| SE input capacitance per amplifier | 3.3 to 4.0 fF | 6 fF budget | sense bench at every corner |
+| Data-line excursion while floating after SE | 246 to 341 mV, split changed by 49 to 82 mV, no lift above VDD after SE falls | | sense bench at every corner |
 | Standby leakage, logic left out | 62 nA at 27 C, 4.6 uA at 125 C | 200 nA, 5 uA stretch | standby bench at tt |
 
 `signoff/pending` lists every row that is not met yet with its best figure,
@@ -112,6 +121,10 @@ With the sparse solver the runs at the other corners took 44 to 55 CPU-minutes,
 and KLU cuts about a third of that. Every run is above the budget of 20
 minutes a corner, and the sequence is kept whole. The whole CI run (`.ci/run` in a fresh clone) took 55 minutes of wall time and
 240 CPU-minutes on 8 cores.
+
+The offset bench takes 23 to 28 CPU-seconds a sampled run and 3.0 to 3.8
+CPU-minutes a run without samples, which walks all 63 codes. Its five corners
+with 20 samples each took 60 CPU-minutes together, the whole of its budget.
 
 ## Notes
 
