@@ -15,8 +15,8 @@ xdrive_dlb DLB D drive_dlb_mid VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 
 xdrive_dlb_en drive_dlb_mid WP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.42 as=0.58 pd=4.42 ps=4.58 $ matches xdrive_dl
 
 * Data-line precharge and equalizer
-xpre_dl DL DPCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores a written data line from 0 V to within 5 mV of vdd in 1.1 ns at ss_cold
-xpre_dlb DLB DPCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xpre_dl
+xpre_dl DL DPCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores a written data line within the low phase and holds the data line when the amplifiers reset, 80 to 90 mV above vdd at most
+xpre_dlb DLB DPCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xpre_dl
 xpre_eq DL DPCB DLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equalizes the pair for calibration
 
 * Column 0

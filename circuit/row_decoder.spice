@@ -134,11 +134,13 @@ xinvert_cal CAL cal_b VDD VSS decoder_inverter
 xidle EN CAL run_b VDD VSS decoder_nor2
 xread_permit EN WE permit VDD VSS decoder_nand2
 
-* Stop a read's wordline and selects about when SE fires
-* The stop is taken from the replica predecode line. The selects fall through five gates, just
-* before SE; the wordline falls through seven, two gates after SE, so it always reaches full height
-* before it is stopped. A write is never stopped.
+* Stop a read's wordline and selects after SE fires
+* The wordline's stop is taken from the replica predecode line and falls through seven gates, two
+* after SE, so the wordline always reaches full height. The selects' stop is taken from the replica
+* wordline, so the data lines follow the bitlines until about 140 ps after SE at tt. A write is
+* never stopped.
 xstop replica_predecode permit stop_b VDD VSS decoder_nand2
+xselect_stop replica_wordline permit select_stop_b VDD VSS decoder_nand2
 
 * Hold the access clock until the replica wordline has fallen
 * Two more inverters after the replica's sense keep a write's select, write pulse and precharge
@@ -228,15 +230,16 @@ cw_replica_wordline replica_wordline VSS 1f
 * Sense the replica wordline
 xreplica_sense replica_wordline replica_low VDD_TIMER VSS decoder_inverter
 
-* SE, fired by the replica wordline and held until the access clock falls
-xse_gate replica_wordline aclk permit se_b VDD_TIMER VSS decoder_nand3
-xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers and 4 fF of wire
+* SE, two gates after the replica wordline, held until the access clock falls
+xtimer replica_low timer_done VDD_TIMER VSS decoder_inverter
+xse_gate timer_done aclk permit se_b VDD_TIMER VSS decoder_nand3
+xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers of about 4 fF each and 4 fF of wire
 xse_p SE se_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * Access of a read or write
-* A read's access ends with the read stop. A write's lasts until the replica wordline has fallen, so
+* A read's access ends with the selects' stop. A write's lasts until the replica wordline has fallen, so
 * the write driver holds the bitline low while the wordline falls and its edge couples in.
-xaccess_read aclk EN stop_b access_read_b VDD VSS decoder_nand3
+xaccess_read aclk EN select_stop_b access_read_b VDD VSS decoder_nand3
 xaccess_write WE EN aclk_hold access_write_b VDD VSS decoder_nand3
 xaccess_n1 access access_read_b access_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ NAND2 stack at four times the minimum, drives five gates and 2 fF of wire
 xaccess_n2 access_mid access_write_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xaccess_n1
