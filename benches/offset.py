@@ -1,4 +1,5 @@
 """Sense amplifier offset and trim search"""
+import argparse
 import math
 import os
 import resource
@@ -82,8 +83,7 @@ xdrive_low low_src low vdd vss drive_small
 
 * Load the selected bitline pair
 * Each of the 16 cells adds 0.30 fF of wire and about 0.30 fF of access junction and overlap.
-xprecharge bl blb pcb vdd precharge
-cbl bl vss 9.6f
+{precharge}cbl bl vss 9.6f
 cblb blb vss 9.6f
 
 * Set the bitlines to their levels through a switch that opens before SE rises
@@ -94,9 +94,7 @@ scell_bl bl target_bl cell 0 cellswitch
 scell_blb blb target_blb cell 0 cellswitch
 .model cellswitch sw vt=0.5 vh=0.1 ron=2k roff=1e12
 
-* Select column 0 and hold the others at vdd
-xmux bl vdd vdd vdd blb vdd vdd vdd sel low low low low low dl dlb pcb vdd vss column_mux
-cw_dl dl vss 1f
+{column}cw_dl dl vss 1f
 cw_dlb dlb vss 1f
 
 * Drive the trim code
@@ -110,6 +108,30 @@ cload_dec dec vss 4.2f
 .end
 """
 
+
+# The column around the amplifier, from the project's own cells
+PRECHARGE_CELLS = "xprecharge bl blb pcb vdd precharge\n"
+COLUMN_CELLS = """* Select column 0 and hold the others at vdd
+xmux bl vdd vdd vdd blb vdd vdd vdd sel low low low low low dl dlb pcb vdd vss column_mux
+"""
+
+# The same column drawn from kit devices, for a configuration in which the amplifier is the only cell
+PRECHARGE_DEVICES = """xpull_bl bl pcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull_blb blb pcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xequalize bl pcb blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+"""
+COLUMN_DEVICES = """* Select the column through a pass pair, with the column mux's data-line precharge; 3 fF stands in
+* for the other columns' pass gates and the write driver on each data line
+xselect_p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xselect_n selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xread_bl bl selb dl vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xread_blb blb selb dlb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_dl dl pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpre_dlb dlb pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpre_eq dl pcb dlb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cmux_dl dl vss 3f
+cmux_dlb dlb vss 3f
+"""
 
 # Times of each cycle, in seconds
 # SE stays high for 3 ns, about as long as in the macro, because a trial near the crossing with one
@@ -409,6 +431,10 @@ def measure(amplifier, sampled):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--alone", action="store_true",
+                        help="draw the column from kit devices, so the amplifier is the bench's only cell")
+    arguments = parser.parse_args()
     told = environment()
     folder = told["dir"]
     os.makedirs(folder, exist_ok=True)
@@ -419,6 +445,8 @@ def main():
         handle.write(DECK.format(header=os.path.abspath(told["header"]), netlist=os.path.abspath(told["netlist"]),
                                  period=PERIOD, fire=FIRE, width=WIDTH, edge=EDGE,
                                  code_sources=code_sources(), tp=tp, tn=tn,
+                                 precharge=PRECHARGE_DEVICES if arguments.alone else PRECHARGE_CELLS,
+                                 column=COLUMN_DEVICES if arguments.alone else COLUMN_CELLS,
                                  **{name: pwl_text(points) for name, points in waveforms(told["vdd"], True).items()}))
 
     print(f"offset: corner {told['corner']}, seed {told['seed'] or 'none'}", flush=True)
