@@ -258,3 +258,22 @@ def test_garbled_vdd_fails(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "offset.py")], env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_alone_column_uses_kit_devices_only(tmp_path):
+    print("offset: the column drawn from kit devices names no project cell")
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_SEED="",
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path))
+    decks = {}
+    for mode in ([], ["--alone"]):
+        # the run itself fails on the empty netlist; only the deck it wrote is read here
+        subprocess.run([sys.executable, os.path.join(offset.__file__), *mode], env=environment,
+                       capture_output=True, text=True)
+        decks[bool(mode)] = (tmp_path / "offset.sp").read_text()
+    assert " column_mux\n" in decks[False] and " precharge\n" in decks[False]
+    assert " column_mux\n" not in decks[True] and " precharge\n" not in decks[True]
+    assert "xread_bl bl selb dl vdd sky130_fd_pr__pfet_01v8" in decks[True]
+    assert decks[True].count("sense_amp\n") == decks[False].count("sense_amp\n") == 1
