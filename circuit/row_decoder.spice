@@ -18,10 +18,10 @@ xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.4 ad=0.1764 as=0.2436 pd=
 
 * Replica delay element, a stacked inverter
 .subckt decoder_delay_short A Y VDD VSS
-xn1 Y A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ stack of two, sets SE about 250 ps behind the wordline at tt
-xn2 n A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xn1
-xp1 Y A p VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ hvt stack, as decoder_delay
-xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xp1
+xn1 Y A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ stack of two; with the replica row it sets SE about 230 ps behind the wordline at tt
+xn2 n A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xn1
+xp1 Y A p VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.23 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ hvt stack, as decoder_delay
+xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.23 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xp1
 .ends decoder_delay_short
 
 * NOR2, minimum, input A nearest the output
@@ -90,14 +90,14 @@ xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa
 .ends decoder_nand3_half
 
-* Replica row gate and driver, a quarter of decoder_row for a quarter of the cells
+* Replica row gate and driver, an eighth of decoder_row for an eighth of the cells
 .subckt decoder_replica_row A B WL VDD VSS
-xna wlb A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum, a third of decoder_row's gate
+xna wlb A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
 xnb n B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xna
 xpa wlb A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xna
 xpb wlb B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xna
-xdrive_n WL wlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of decoder_row's driver
-xdrive_p WL wlb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of decoder_row's driver
+xdrive_n WL wlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about an eighth of decoder_row's driver
+xdrive_p WL wlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ an eighth of decoder_row's driver
 .ends decoder_replica_row
 
 * Gate load of one row's cells for the replica wordline
@@ -210,7 +210,7 @@ xrow14 predecode_a2 predecode_b3 WL14 VDD VSS decoder_row
 xrow15 predecode_a3 predecode_b3 WL15 VDD VSS decoder_row
 
 * Replica of the wordline path, enabled in every access
-* The replica's stages are small and drive only the next stage, and its row drives a quarter of a
+* The replica's stages are small and drive only the next stage, and its row drives an eighth of a
 * row's cells, so it costs a fraction of a wordline. A stacked inverter at its start stands in for
 * the real path's heavier loads, so the replica wordline rises with a real one.
 xreplica_delay aclk aclk_late_b VDD_TIMER VSS decoder_delay_short
@@ -220,12 +220,10 @@ xreplica_predecode_n replica_predecode replica_predecode_b VSS VSS sky130_fd_pr_
 xreplica_predecode_p replica_predecode replica_predecode_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 xreplica_row replica_predecode VDD_TIMER replica_wordline VDD_TIMER VSS decoder_replica_row
 
-* Replica wordline, a quarter of a row's cells and wire
+* Replica wordline, an eighth of a row's cells and wire
 xreplica_cell0 replica_wordline VDD_TIMER VSS decoder_replica_cell
 xreplica_cell1 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell2 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell3 replica_wordline VDD_TIMER VSS decoder_replica_cell
-cw_replica_wordline replica_wordline VSS 1f
+cw_replica_wordline replica_wordline VSS 0.5f
 
 * Sense the replica wordline
 xreplica_sense replica_wordline replica_low VDD_TIMER VSS decoder_inverter
@@ -241,10 +239,10 @@ xse_p SE se_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 a
 * the write driver holds the bitline low while the wordline falls and its edge couples in.
 xaccess_read aclk EN select_stop_b access_read_b VDD VSS decoder_nand3
 xaccess_write WE EN aclk_hold access_write_b VDD VSS decoder_nand3
-xaccess_n1 access access_read_b access_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ NAND2 stack at four times the minimum, drives five gates and 2 fF of wire
-xaccess_n2 access_mid access_write_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xaccess_n1
-xaccess_p1 access access_read_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ raises the selects ahead of the wordline
-xaccess_p2 access access_write_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xaccess_p1
+xaccess_n1 access access_read_b access_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ NAND2 stack, drives five gates and 2 fF of wire
+xaccess_n2 access_mid access_write_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xaccess_n1
+xaccess_p1 access access_read_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises the selects ahead of the wordline
+xaccess_p2 access access_write_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xaccess_p1
 cw_access access VSS 2f
 
 * Column selects

@@ -29,8 +29,8 @@ BENCHES = {
 # cases named by the design review, each a bench at a corner with its own settings
 SPECIAL = [
     ("read", "ss_cold", ["--at", "planted_ff=40"], "read with every code driven to full scale"),
-    ("plates", "ff_hot", [], "trim plates after calibration and 64 idle cycles"),
-    ("plates", "ss_hot", [], "trim plates after calibration and 64 idle cycles"),
+    ("plates", "ff_hot", ["--schematic"], "trim plates after calibration and 64 idle cycles"),
+    ("plates", "ss_hot", ["--schematic"], "trim plates after calibration and 64 idle cycles"),
 ]
 
 def run(bench, corner, options, label):
