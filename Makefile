@@ -54,10 +54,14 @@ benches/read_stimulus.spice: tools/make_stimulus.py benches/patterns.py
 benches/standby_stimulus.spice: tools/make_stimulus.py benches/patterns.py
 	$(PYTHON) tools/make_stimulus.py standby $@
 
-# run the macro at the typical corner and print its figures
+# run the function and read benches at the typical corner side by side, then print their figures
 typical: build
-	$(SIGNOFF) sim $(CONFIG) function --corner tt
-	$(SIGNOFF) sim $(CONFIG) read --corner tt
+	mkdir -p build/typical
+	$(SIGNOFF) sim $(CONFIG) function --corner tt > build/typical/function.txt 2>&1 & function=$$!; \
+	$(SIGNOFF) sim $(CONFIG) read --corner tt > build/typical/read.txt 2>&1 & read=$$!; \
+	wait $$function; function_status=$$?; wait $$read; read_status=$$?; \
+	cat build/typical/function.txt build/typical/read.txt; \
+	test $$function_status -eq 0 -a $$read_status -eq 0
 
 test: build test-own signoff
 
@@ -78,12 +82,22 @@ test-logic: $(LOGIC_TEST)
 crossings: build
 	$(PYTHON) tools/crossings.py
 
-# signoff run, whole, on every configuration; each must end in PASS or OPEN
+# signoff run, whole, on every configuration side by side, each must end in PASS or OPEN; the
+# macro's takes every core, and the amplifier's short run two more for its first minutes
+CORES := $(shell nproc)
+
 signoff: build
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/ci; status=0; pids=""; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		if [ "$$config" = "$(CONFIG)" ]; then cores=$(CORES); else cores=$$(( $(CORES) > 3 ? 2 : 1 )); fi; \
+		echo "signoff run $$config -j $$cores (log build/ci/$$name.txt)"; \
+		$(SIGNOFF) run $$config -j $$cores > build/ci/$$name.txt 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; \
+		echo "== signoff run signoff/$${entry##*:}.toml"; cat build/ci/$${entry##*:}.txt; \
 	done; \
 	echo "pending items:"; cat signoff/pending; \
 	exit $$status

@@ -1,6 +1,7 @@
 Row decoder with the array, column muxes and sense amplifiers
 
 .include ../circuit/array.spice
+.option bypass=1
 
 * Supply
 vdd vdd 0 {vdd}

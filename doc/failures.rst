@@ -94,40 +94,35 @@ low, and the test passes in all four cases.
 Read energy above its limit
 ---------------------------
 
-The read that takes the most energy at tt, the first of the read bench's six
-(Q rising on bits 0 and 2), draws 4.27 pJ from the supply (read bench,
-schematic, logic left out), against the 3 pJ limit. By supply domain it
-splits as follows.
+The read that took the most energy at tt in the first build, the first of the
+read bench's six (Q rising on bits 0 and 2), drew 4.27 pJ from the supply
+(read bench, schematic, logic left out), against the 3 pJ limit and the
+2.0 pJ budget that leaves room for the logic. By supply domain it split into
+1.55 pJ for the sense amplifiers, 1.03 pJ for the decoder, 0.83 pJ for the
+timer, 0.44 pJ for the array, 0.27 pJ for the logic boundary, and 0.08 pJ each
+for the output and the column.
 
-.. list-table::
-   :header-rows: 1
+Three attempts followed, each measured with the same bench at tt.
 
-   * - Domain
-     - Energy (pJ)
-   * - Sense amplifiers with trim arrays
-     - 1.55
-   * - Decoder, wordline drivers, selects, precharge and write-pulse drivers
-     - 1.03
-   * - Timer and SE driver
-     - 0.83
-   * - Array with precharge
-     - 0.44
-   * - Logic boundary cells
-     - 0.27
-   * - Output buffers
-     - 0.08
-   * - Column mux, write driver and data-line precharge
-     - 0.08
+#. The sense amplifier was redesigned (see the entries below): a smaller
+   input pair, a tail stopped at the decision, a latch fed by detectors, no
+   base capacitor. The sense domain fell to 0.56 pJ.
+#. The access device went from 0.42/2.0 to 0.42/1.5, the replica row to two
+   cells at an eighth of the row's load, and each mux position got its own
+   precharge line, so that only the selected column floats in a read. The
+   half-selected swing fell from 1.2 V to about 0.17 V, and the array
+   domain to 0.21 pJ.
+#. The wordline is stopped from the replica predecode and the access clock
+   is delayed by two long-channel elements in place of six short ones. The
+   decoder and timer domains fell to 1.02 and 0.23 pJ.
 
-The row wordline and the replica wordline, each loaded by sixteen 0.42/2.0
-access gate pairs, and the eight 25 fF integration nodes, which discharge
-fully in every firing, lead. The 12 half-selected columns swing 1.23 V,
-because the wordline stays high until SE. It is still open.
-A read at tt draws 4.15 pJ from the supply (read bench, logic left out),
-against the 3 pJ limit. By estimate, the row wordline and the replica
-wordline, each loaded by sixteen 0.42/2.0 access gate pairs, take about
-0.9 pJ, and the eight 25 fF integration nodes, which discharge fully in
-every firing, about 0.65 pJ. It is still open.
+The read now takes 2.43 pJ at tt on the schematic, which meets the 3 pJ
+limit but not the 2.0 pJ budget. The decoder domain leads: the clock chain
+takes about 0.17 pJ a cycle, the replica path 0.22 pJ, the SE driver 0.20 pJ
+and the access and select gates 0.18 pJ (estimates from the domain currents
+in windows of one read). The next step would be a smaller clock chain and a
+shared predecode for the replica, which are changes of the decoder and are
+not built. The row ``read_energy_budget`` stands in the pending list.
 
 Latch stage drew current through the whole integration
 ------------------------------------------------------
@@ -252,3 +247,71 @@ off units' own load, falling about 1.1 V. SE to OUT is 1.43 ns at ss_cold and
 faster but lets the nodes fall further before the latch stops the tail: with
 39 uA a side at ss_hot SE to DEC was 1.20 ns, but 0.186 pJ a repeated firing
 at tt (sense bench, design runs). It is still open.
+
+Column selects closed before SE
+-------------------------------
+
+The first cut of the select stop took the replica predecode line, so SEL
+fell 144 ps before SE at tt. The data lines froze at a 38 mV split while the
+bitlines went on to 308 mV (decoder bench at tt, schematic). The select stop
+now takes the replica wordline, and the selects close one gate after SE.
+
+Select later than the wordline
+------------------------------
+
+An access path of four gates raised SEL 161 ps after the wordline, so the
+data lines missed the start of the bitline split. A NAND3 and a NAND2 now make
+the access signal, and SEL rises before the wordline at every corner (decoder
+bench, five corners, schematic).
+
+Access device too short for the replica timer
+---------------------------------------------
+
+With access devices of 0.42/1.0 the data-line split at SE reached 375 mV at
+tt, three times the 120 mV row. The replica follows the cell current, but the
+fixed delay of the timer then lets the stronger cell run further. An access
+length of 1.5 um brings the split to 96 to 116 mV at tt (read bench,
+schematic).
+
+Replica wordline without its load
+---------------------------------
+
+A replica row without dummy loads fired SE 177 ps after the wordline, which
+left 28 mV at tt and 5 mV at ff_hot on the data lines. A stacked delay element
+behind the replica, whose length went from 0.15 to 0.25 um and back to
+0.23 um, now sets the interval (decoder and read benches, five corners).
+
+Half-selected columns kicked below ground in a write
+----------------------------------------------------
+
+With one precharge line for the whole array, the three other columns of a
+write floated at 0 V on the side that the last read had discharged, and the
+falling wordline kicked them to -0.22 V. Each mux position now has its own
+precharge line, and in a write the other columns float only after the
+replica wordline rises, and precharge again when the clock falls.
+
+Precharge returned before the write pulse fell
+----------------------------------------------
+
+In a write the precharge came back 68 ps before WP fell at tt, so the
+precharge fought the write driver. WP is now driven from the same signal as
+the write access, so the precharge cannot return first.
+
+Access clock short with a clock tree and output buffers
+-------------------------------------------------------
+
+With a clkbuf_8 ahead of the reference flip-flop and a buf_2 after each
+output, four delay elements left -0.9 ps of margin at ss_cold, 14 ps at
+ff_hot and 41 ps at ss_hot (decoder bench). Six delays gave 240 to 400 ps but
+cost energy. Two long-channel elements give 220 to 417 ps at the five corners.
+
+Input pair below the planned gm/Id
+----------------------------------
+
+The plan asked for gm/Id of at least 12 /V at every corner, because the trim
+step scales with Id/gm. The redesigned 4.0/0.5 pair runs at 7.7 /V at ff_hot,
+9.8 /V at tt and sf_hot, 10.8 /V at ss_hot and 12.9 /V at ss_cold (sense
+bench, schematic). The lower gm/Id widens the trim range where the MIM is
+low, and the largest step is 4.3 mV against 8 mV, so the floor is dropped
+from the plan and the step is judged directly.
+

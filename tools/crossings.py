@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Crossing runs"""
 import argparse
+import json
 import os
 import re
 import resource
@@ -44,9 +45,12 @@ def run(bench, corner, options, label):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(OUT, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    return {"name": name, "bench": bench, "corner": corner, "label": label, "code": result.returncode,
+    item = {"name": name, "bench": bench, "corner": corner, "label": label, "code": result.returncode,
             "output": result.stdout.strip(), "wall": time.time() - start,
             "cpu": after.ru_utime - before.ru_utime}
+    with open(os.path.join(OUT, name + ".json"), "w") as handle:
+        json.dump(item, handle)
+    return item
 
 
 def summary(results):
@@ -62,14 +66,18 @@ def summary(results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
-    parser.add_argument("--only", help="run one bench only")
+    parser.add_argument("--only", help="run these benches only, separated by commas")
     arguments = parser.parse_args()
     os.makedirs(OUT, exist_ok=True)
 
     plan = [(bench, corner, options, "crossing") for bench, options in BENCHES.items() for corner in CROSSINGS]
     plan += SPECIAL
     if arguments.only:
-        plan = [item for item in plan if item[0] == arguments.only]
+        chosen = arguments.only.split(",")
+        unknown = [bench for bench in chosen if bench not in BENCHES and bench not in [item[0] for item in SPECIAL]]
+        if unknown:
+            sys.exit("crossings: no such bench: " + ", ".join(unknown))
+        plan = [item for item in plan if item[0] in chosen]
 
     # start the longest benches first
     order = ["read", "decoder", "offset", "plates", "snm", "column", "sense"]
@@ -83,6 +91,13 @@ def main():
             print(f"crossings: {item['name']} {verdict}, {item['cpu'] / 60:.1f} CPU-minutes", flush=True)
             results.append(item)
 
+    # gather this call's runs and any earlier call's, so that runs split by --only make one summary
+    names = {item["name"] for item in results}
+    for entry in sorted(os.listdir(OUT)):
+        if entry.endswith(".json") and entry[:-5] not in names:
+            with open(os.path.join(OUT, entry)) as handle:
+                results.append(json.load(handle))
+    results.sort(key=lambda item: (order.index(item["bench"]), item["name"]))
     text = summary(results)
     with open(os.path.join(OUT, "summary.txt"), "w") as handle:
         handle.write(text)
