@@ -99,6 +99,8 @@ signoff: build
 		wait $${entry%%:*} || status=1; \
 		echo "== signoff run signoff/$${entry##*:}.toml"; cat build/ci/$${entry##*:}.txt; \
 	done; \
+	echo "minutes of each one-thread simulation run, from the sign-off logs:"; \
+	$(PYTHON) tools/run_times.py $$(for entry in $$pids; do echo build/signoff/$${entry##*:}; done) || status=1; \
 	echo "pending items:"; cat signoff/pending; \
 	exit $$status
 
