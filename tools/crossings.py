@@ -4,11 +4,12 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+
+import run_times
 
 CONFIG = "crossings/crossings.toml"
 OUT = "build/crossings"
@@ -40,14 +41,19 @@ def run(bench, corner, options, label):
     folder = os.path.join(OUT, name)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder] + options
     start = time.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # take the minutes of each one-thread simulation from its logs; the pool's threads share one
+    # process, so the process's child CPU time cannot be split between them
+    try:
+        minutes = sum(entry[0] for entry in run_times.collect(os.path.join(folder, "spec")).values())
+    except (OSError, ValueError):
+        minutes = float("nan")
     with open(os.path.join(OUT, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     item = {"name": name, "bench": bench, "corner": corner, "label": label, "code": result.returncode,
             "output": result.stdout.strip(), "wall": time.time() - start,
-            "cpu": after.ru_utime - before.ru_utime}
+            "minutes": minutes}
     with open(os.path.join(OUT, name + ".json"), "w") as handle:
         json.dump(item, handle)
     return item
@@ -58,7 +64,7 @@ def summary(results):
     for item in results:
         state = "" if item["code"] == 0 else f", signoff sim exited {item['code']}"
         lines.append(f"== {item['bench']} at {item['corner']} ({item['label']}), "
-                     f"{item['cpu'] / 60:.1f} CPU-minutes{state}")
+                     f"{item['minutes']:.1f} minutes{state}")
         lines.append(item["output"])
     return "\n".join(lines) + "\n"
 
@@ -88,7 +94,7 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         for item in pool.map(lambda entry: run(*entry), plan):
             verdict = "finished" if item["code"] == 0 else f"exited {item['code']}"
-            print(f"crossings: {item['name']} {verdict}, {item['cpu'] / 60:.1f} CPU-minutes", flush=True)
+            print(f"crossings: {item['name']} {verdict}, {item['minutes']:.1f} minutes", flush=True)
             results.append(item)
 
     # gather this call's runs and any earlier call's, so that runs split by --only make one summary
