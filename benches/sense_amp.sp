@@ -2,8 +2,9 @@
 
 .param period=6n fire=2n width=2.5n edge=50p dv=30m
 
-* Supply the circuit
+* Supply the circuit, with the amplifiers on their own source
 vdd vdd 0 {vdd}
+vdd_sense vdd_sense 0 {vdd}
 vss vss 0 0
 
 * Drive sense enable through a kit buffer to four amplifiers
@@ -33,10 +34,10 @@ cinp inp vss 20f
 cinn inn vss 20f
 
 * Load each amplifier with its output buffers
-xsa0 inp inn se rd code code code code code code code code code code out0 dec0 vdd vss sense_amp
-xsa1 inp inn se rd code code code code code code code code code code out1 dec1 vdd vss sense_amp
-xsa2 inp inn se rd code code code code code code code code code code out2 dec2 vdd vss sense_amp
-xsa3 inp inn se rd code code code code code code code code code code out3 dec3 vdd vss sense_amp
+xsa0 inp inn se rd code code code code code code code code code code out0 dec0 vdd_sense vss sense_amp
+xsa1 inp inn se rd code code code code code code code code code code out1 dec1 vdd_sense vss sense_amp
+xsa2 inp inn se rd code code code code code code code code code code out2 dec2 vdd_sense vss sense_amp
+xsa3 inp inn se rd code code code code code code code code code code out3 dec3 vdd_sense vss sense_amp
 xbuf_q0 out0 vss vss vdd vdd q0 sky130_fd_sc_hd__buf_4
 xbuf_q1 out1 vss vss vdd vdd q1 sky130_fd_sc_hd__buf_4
 xbuf_q2 out2 vss vss vdd vdd q2 sky130_fd_sc_hd__buf_4
@@ -61,7 +62,7 @@ cw_dec3 dec3 vss 2f
 .ic v(out3)=0 v(xsa3.out_b)={vdd} v(dec3)=0 v(xsa3.dec_b)={vdd}
 
 .control
-save v(se) v(out0) v(dec0) v(xsa0.integrate_p) v(xsa0.integrate_n) @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[id] @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[gm]
+save i(vdd_sense) v(se) v(out0) v(dec0) v(xsa0.integrate_p) v(xsa0.integrate_n) @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[id] @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[gm]
 tran 5p 24n
 let vmax = maximum(v(se))
 let half = vmax / 2
@@ -145,6 +146,10 @@ meas tran pair_id find @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[id] at=$&t_inte
 meas tran slope find node_slope at=$&t_integrate
 let node_cap_ff = -1e15 * pair_id / slope
 
+* Measure the amplifier's own energy per firing over the last three firings
+meas tran sense_charge integ i(vdd_sense) from=6n to=24n
+let energy_fj = -1e15 * sense_charge * vmax / 12
+
 echo "sense_errors = $&errors"
 echo "se_to_out_ps = $&se_to_out_ps"
 echo "se_to_dec_ps = $&se_to_dec_ps"
@@ -152,5 +157,6 @@ echo "pair_gmid = $&pair_gmid"
 let pair_id_ua = 1e6 * pair_id
 echo "pair_id_ua = $&pair_id_ua"
 echo "node_cap_ff = $&node_cap_ff"
+echo "energy_fj = $&energy_fj"
 .endc
 .end

@@ -14,9 +14,9 @@ xb0_inv_n b0b B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * middle near VDD/2 would leave a transmission gate off at ss_cold.
 * An off unit of bits 1 to 4 still loads NODE with about 1.2 fF, so a unit is worth about 1.4 fF. The
 * lower pair brings this bit to about half of that, where one lower unit gave a quarter.
-xunit0_top NODE top0 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ least width, 2.6 fF
-xunit0_bottom_0 bottom0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ same unit; with xunit0_bottom_1 it makes 2/3 of a unit in series with xunit0_top
-xunit0_bottom_1 bottom0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ same unit
+xunit0_top top0 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ least width, 2.6 fF
+xunit0_bottom_0 VSS bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ same unit; with xunit0_bottom_1 it makes 2/3 of a unit in series with xunit0_top
+xunit0_bottom_1 VSS bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ same unit
 xpass0 top0 b0b bottom0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; the middle stays above 1 V
 xfollow0 top0 B0 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same device as every unit's follower
 xlift0 bottom0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds the lower plates at VDD while the bit is off
@@ -24,52 +24,52 @@ xlift0 bottom0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * Bits 1 to 4, one to eight identical units, each with its own switch and follower
 * Every unit of a bit carries the same switch and follower, so the junctions and the follower's channel,
 * which load NODE while a unit is off, scale with the bit's weight and the carries stay binary.
-xunit1_0 NODE plate1_0 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ least width
+xunit1_0 plate1_0 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ least width
 xswitch1_0 plate1_0 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 kohm on 2.6 fF is 26 ps
 xfollow1_0 plate1_0 B1 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an off plate at NODE, so it carries no charge
 
-xunit2_0 NODE plate2_0 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit2_0 plate2_0 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch2_0 plate2_0 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow2_0 plate2_0 B2 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit2_1 NODE plate2_1 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit2_1 plate2_1 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch2_1 plate2_1 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow2_1 plate2_1 B2 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 
-xunit3_0 NODE plate3_0 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit3_0 plate3_0 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch3_0 plate3_0 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow3_0 plate3_0 B3 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit3_1 NODE plate3_1 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit3_1 plate3_1 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch3_1 plate3_1 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow3_1 plate3_1 B3 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit3_2 NODE plate3_2 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit3_2 plate3_2 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch3_2 plate3_2 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow3_2 plate3_2 B3 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit3_3 NODE plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit3_3 plate3_3 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch3_3 plate3_3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow3_3 plate3_3 B3 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 
-xunit4_0 NODE plate4_0 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit4_0 plate4_0 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch4_0 plate4_0 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow4_0 plate4_0 B4 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit4_1 NODE plate4_1 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit4_1 plate4_1 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch4_1 plate4_1 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow4_1 plate4_1 B4 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit4_2 NODE plate4_2 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit4_2 plate4_2 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch4_2 plate4_2 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow4_2 plate4_2 B4 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit4_3 NODE plate4_3 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit4_3 plate4_3 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch4_3 plate4_3 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow4_3 plate4_3 B4 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit4_4 NODE plate4_4 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit4_4 plate4_4 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch4_4 plate4_4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow4_4 plate4_4 B4 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit4_5 NODE plate4_5 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit4_5 plate4_5 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch4_5 plate4_5 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow4_5 plate4_5 B4 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit4_6 NODE plate4_6 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit4_6 plate4_6 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch4_6 plate4_6 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow4_6 plate4_6 B4 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
-xunit4_7 NODE plate4_7 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
+xunit4_7 plate4_7 NODE sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ as bit 1
 xswitch4_7 plate4_7 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 xfollow4_7 plate4_7 B4 NODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 1
 .ends trim_array
