@@ -18,10 +18,10 @@ xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.4 ad=0.1764 as=0.2436 pd=
 
 * Replica delay element, a stacked inverter
 .subckt decoder_delay_short A Y VDD VSS
-xn1 Y A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ stack of two, sets SE about 250 ps behind the wordline at tt
-xn2 n A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xn1
-xp1 Y A p VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ hvt stack, as decoder_delay
-xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xp1
+xn1 Y A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ stack of two; with the replica row it sets SE about 230 ps behind the wordline at tt
+xn2 n A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xn1
+xp1 Y A p VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.23 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ hvt stack, as decoder_delay
+xp2 p A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.23 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xp1
 .ends decoder_delay_short
 
 * NOR2, minimum, input A nearest the output
@@ -90,14 +90,14 @@ xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa
 .ends decoder_nand3_half
 
-* Replica row gate and driver, a quarter of decoder_row for a quarter of the cells
+* Replica row gate and driver, an eighth of decoder_row for an eighth of the cells
 .subckt decoder_replica_row A B WL VDD VSS
-xna wlb A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum, a third of decoder_row's gate
+xna wlb A n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=1.26 $ minimum
 xnb n B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=1.26 ps=1.42 $ as xna
 xpa wlb A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xna
 xpb wlb B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xna
-xdrive_n WL wlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of decoder_row's driver
-xdrive_p WL wlb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of decoder_row's driver
+xdrive_n WL wlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about an eighth of decoder_row's driver
+xdrive_p WL wlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ an eighth of decoder_row's driver
 .ends decoder_replica_row
 
 * Gate load of one row's cells for the replica wordline
@@ -134,11 +134,13 @@ xinvert_cal CAL cal_b VDD VSS decoder_inverter
 xidle EN CAL run_b VDD VSS decoder_nor2
 xread_permit EN WE permit VDD VSS decoder_nand2
 
-* Stop a read's wordline and selects about when SE fires
-* The stop is taken from the replica predecode line. The selects fall through five gates, just
-* before SE; the wordline falls through seven, two gates after SE, so it always reaches full height
-* before it is stopped. A write is never stopped.
+* Stop a read's wordline and selects after SE fires
+* The wordline's stop is taken from the replica predecode line and falls through seven gates, two
+* after SE, so the wordline always reaches full height. The selects' stop is taken from the replica
+* wordline, so the data lines follow the bitlines until about 140 ps after SE at tt. A write is
+* never stopped.
 xstop replica_predecode permit stop_b VDD VSS decoder_nand2
+xselect_stop replica_wordline permit select_stop_b VDD VSS decoder_nand2
 
 * Hold the access clock until the replica wordline has fallen
 * Two more inverters after the replica's sense keep a write's select, write pulse and precharge
@@ -208,7 +210,7 @@ xrow14 predecode_a2 predecode_b3 WL14 VDD VSS decoder_row
 xrow15 predecode_a3 predecode_b3 WL15 VDD VSS decoder_row
 
 * Replica of the wordline path, enabled in every access
-* The replica's stages are small and drive only the next stage, and its row drives a quarter of a
+* The replica's stages are small and drive only the next stage, and its row drives an eighth of a
 * row's cells, so it costs a fraction of a wordline. A stacked inverter at its start stands in for
 * the real path's heavier loads, so the replica wordline rises with a real one.
 xreplica_delay aclk aclk_late_b VDD_TIMER VSS decoder_delay_short
@@ -218,30 +220,29 @@ xreplica_predecode_n replica_predecode replica_predecode_b VSS VSS sky130_fd_pr_
 xreplica_predecode_p replica_predecode replica_predecode_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 xreplica_row replica_predecode VDD_TIMER replica_wordline VDD_TIMER VSS decoder_replica_row
 
-* Replica wordline, a quarter of a row's cells and wire
+* Replica wordline, an eighth of a row's cells and wire
 xreplica_cell0 replica_wordline VDD_TIMER VSS decoder_replica_cell
 xreplica_cell1 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell2 replica_wordline VDD_TIMER VSS decoder_replica_cell
-xreplica_cell3 replica_wordline VDD_TIMER VSS decoder_replica_cell
-cw_replica_wordline replica_wordline VSS 1f
+cw_replica_wordline replica_wordline VSS 0.5f
 
 * Sense the replica wordline
 xreplica_sense replica_wordline replica_low VDD_TIMER VSS decoder_inverter
 
-* SE, fired by the replica wordline and held until the access clock falls
-xse_gate replica_wordline aclk permit se_b VDD_TIMER VSS decoder_nand3
-xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers and 4 fF of wire
+* SE, two gates after the replica wordline, held until the access clock falls
+xtimer replica_low timer_done VDD_TIMER VSS decoder_inverter
+xse_gate timer_done aclk permit se_b VDD_TIMER VSS decoder_nand3
+xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers of about 4 fF each and 4 fF of wire
 xse_p SE se_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * Access of a read or write
-* A read's access ends with the read stop. A write's lasts until the replica wordline has fallen, so
+* A read's access ends with the selects' stop. A write's lasts until the replica wordline has fallen, so
 * the write driver holds the bitline low while the wordline falls and its edge couples in.
-xaccess_read aclk EN stop_b access_read_b VDD VSS decoder_nand3
+xaccess_read aclk EN select_stop_b access_read_b VDD VSS decoder_nand3
 xaccess_write WE EN aclk_hold access_write_b VDD VSS decoder_nand3
-xaccess_n1 access access_read_b access_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ NAND2 stack at four times the minimum, drives five gates and 2 fF of wire
-xaccess_n2 access_mid access_write_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ as xaccess_n1
-xaccess_p1 access access_read_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ raises the selects ahead of the wordline
-xaccess_p2 access access_write_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xaccess_p1
+xaccess_n1 access access_read_b access_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ NAND2 stack, drives five gates and 2 fF of wire
+xaccess_n2 access_mid access_write_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ as xaccess_n1
+xaccess_p1 access access_read_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises the selects ahead of the wordline
+xaccess_p2 access access_write_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xaccess_p1
 cw_access access VSS 2f
 
 * Column selects

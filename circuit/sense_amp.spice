@@ -3,7 +3,7 @@
 .subckt sense_amp INP INN SE RD TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 OUT DEC VDD VSS
 
 * Input pair
-xinput_p integrate_p INP tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9 uA/um at tt, gm/Id 10 to 11 /V; the long channel halves the offset spread of a 6/0.15 pair and raises Id/gm, which widens the trim range where the MIM is low
+xinput_p integrate_p INP tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9 uA/um at tt, gm/Id 8 to 13 /V over the corners; the long channel halves the offset spread of a 6/0.15 pair and raises Id/gm, which widens the trim range where the MIM is low
 xinput_n integrate_n INN tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
 
 * Tail, stopped once the latch has decided
@@ -28,11 +28,11 @@ xtrim_n integrate_n TN0 TN1 TN2 TN3 TN4 VDD VSS trim_array
 * while SE stays high.
 xse_inv_p se_b SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the two clear gates
 xse_inv_n se_b SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xlatch_pp cross_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ with the NMOS pair, resolves a balanced latch within 1 ns at ss_cold
+xlatch_pp cross_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ with the NMOS pair, sets how fast a balanced latch resolves at ss_cold; 0.42 left it unresolved at SE's fall
 xlatch_pn cross_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_pp
 xdetect_p latch_p integrate_p cross_p VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-threshold device, least length; turns on 0.4 V below VDD, where a standard PMOS would need 0.8 V
 xdetect_n latch_n integrate_n cross_n VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdetect_p
-xlatch_np latch_p latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration; its mismatch is divided by the integration gain of about 8
+xlatch_np latch_p latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration; its mismatch is divided by the integration gain
 xlatch_nn latch_n latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_np
 xclear_p latch_p se_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the latch while SE is low
 xclear_n latch_n se_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xclear_p
