@@ -71,8 +71,14 @@ TRIM = {
 
 # MIM units, drawn side in um. Every unit has its top plate (met4) on its switch and its bottom plate (met3) on
 # the integration node, so the units of a side share one met3 plate and sit at the least capm spacing.
+# The dummy ring has a met3 plate of its own on VSS, with both plates of every dummy tied to it, so it keeps
+# capm.11's 1.34 um from the node plate and adds nothing to the node.
 UNIT_SIDE = 1.0
 UNIT_PITCH = 1.84
+RING_SIDE = 2.7           # unit to ring unit, left and right
+RING_BELOW = 2.48         # unit to ring unit, below
+RING_ABOVE = 2.94         # unit to ring unit, above; the top row's ties reach down into its plate
+RING_TIE = 0.42           # dummy tie via3 from its dummy's edge
 
 # Units on the integration node, upper row then lower row, from the outer column toward the axis; a ring of
 # dummy units is added around. 0t is the upper unit of bit 0. The two lower units of bit 0 sit apart on their
@@ -138,7 +144,6 @@ ISOLATION = 1.34          # capm to any met3 of another net, Magic's capm.11
 SPINE_CLEAR = 0.6
 
 # Levels of the switch row above the top of the array's capm, in um
-NODE_VIA = 0.55           # via2 on the node plate's tab
 NTAP = 0.35               # well tap, bottom edge
 P_CONTACT = 1.2           # followers and the bit-0 PMOS
 LANDING = 1.64            # via3 and via2 of every top plate
@@ -556,7 +561,7 @@ class Amplifier:
             self.risers[net] = next(x for name, x, side, layer in self.features
                                     if name == net and side == "p" and layer == "metal")
 
-    def draw(self, spine_x, plate_bottom):
+    def draw(self, spine_x, riser_top):
         landings = {}
         for strip in self.strips:
             n = strip.row == "n"
@@ -609,11 +614,12 @@ class Amplifier:
                 xs = [x for name, x, side, layer in self.features if name == net]
             box(MET1, min(xs) - 0.3, level - 0.13, max(xs) + 0.3, level + 0.13)
 
-        # node risers: met3 from the reset drain's stub, below the PMOS row, into the trim plate
+        # node risers: met3 from the reset drain's stub, below the PMOS row, up past the well tap
         for net, x in self.risers.items():
             y = snap(self.p_bottom - 0.45)
             via2(x, y)
-            box(MET3, x - 0.15, y, x + 0.15, plate_bottom + 0.3)
+            box(MET3, x - 0.15, y, x + 0.15, riser_top)
+            via2(x, riser_top)
 
         # rows, taps, implants and well
         n_bottom = min(self.n_top - strip.w for strip in self.strips if strip.row == "n")
@@ -642,8 +648,12 @@ class Trim:
         self.columns = len(ARRAY[0].split()) + 2
         self.rows = len(ARRAY) + 2
         self.base = base
-        self.xs = [snap(-AXIS_CLEAR - UNIT_SIDE - (self.columns - 1 - column) * UNIT_PITCH) for column in range(self.columns)]
-        self.ys = [snap(base + 0.14 + row * UNIT_PITCH) for row in range(self.rows)]
+        inner = [snap(-AXIS_CLEAR - UNIT_SIDE - RING_SIDE - (self.columns - 3 - column) * UNIT_PITCH)
+                 for column in range(self.columns - 2)]
+        self.xs = [snap(inner[0] - RING_SIDE)] + inner + [snap(inner[-1] + RING_SIDE)]
+        bottom = snap(base + 0.14 + RING_TIE + 0.165)
+        inner = [snap(bottom + RING_BELOW + row * UNIT_PITCH) for row in range(self.rows - 2)]
+        self.ys = [bottom] + inner + [snap(inner[-1] + RING_ABOVE)]
         self.ring_top = snap(self.ys[-1] + UNIT_SIDE)
         self.drawn = []
         self.rails = {}
@@ -671,26 +681,37 @@ class Trim:
     def level(self, offset):
         return snap(self.ring_top + offset)
 
-    def draw(self, spine_x):
+    def draw(self, spine_x, riser_x):
         self.draw_array()
+        self.draw_riser(riser_x)
+        self.tie_ring(spine_x)
         self.draw_switches()
         self.draw_bottom_pair(spine_x)
         self.draw_supplies(spine_x)
         self.check_devices()
 
     def draw_array(self):
-        """Plate, units, top-plate lanes and dummy ties."""
+        """Node plate, ring plate, units, top-plate lanes and dummy ties."""
+        first, last = self.xs[1], self.xs[-2]
+        box(MET3, first - 0.14, self.ys[1] - 0.14, last + UNIT_SIDE + 0.14, self.ys[-2] + UNIT_SIDE + 0.14)
+
+        # ring plate on VSS, widened where the ties land
         x_left, x_right = self.xs[0] - 0.14, self.xs[-1] + UNIT_SIDE + 0.14
-        box(MET3, x_left, self.base, x_right, self.ys[-1] + UNIT_SIDE + 0.14)
+        reach = RING_TIE + 0.165
+        box(MET3, x_left, self.ys[0] - reach, x_right, self.ys[0] + UNIT_SIDE + 0.14)
+        box(MET3, x_left, self.ys[-1] - reach, x_right, self.ys[-1] + UNIT_SIDE + 0.14)
+        for x in (self.xs[0], self.xs[-1]):
+            box(MET3, x - 0.14, self.ys[0], x + UNIT_SIDE + 0.14, self.ys[-1] + UNIT_SIDE)
+
         jog, end = self.level(0.9), self.level(LANDING + 0.165)
         for column, x in enumerate(self.xs):
             for row, y in enumerate(self.ys):
                 box(CAPM, x, y, x + UNIT_SIDE, y + UNIT_SIDE)
                 unit = self.unit(column, row)
                 if unit == ".":
-                    # tie the dummy's top plate to the node plate in the gap above it, or below for the top row
+                    # tie the dummy's top plate to the ring plate, in the gap above the lower side units
                     via3(x + 0.24, y + 0.5)
-                    tie = y - 0.42 if row == self.rows - 1 else y + UNIT_SIDE + 0.42
+                    tie = y + UNIT_SIDE + RING_TIE if row == 1 else y - RING_TIE
                     square(VIA3, x + 0.24, tie, 0.1)
                     box(MET4, x + 0.075, min(tie, y + 0.5) - 0.165, x + 0.405, max(tie, y + 0.5) + 0.165)
                     continue
@@ -707,6 +728,33 @@ class Trim:
                     box(MET4, x + 1.305, y + 0.335, x + 1.605, jog + 0.3)
                     box(MET4, x + 1.305, jog, x + 1.77, jog + 0.3)
                     box(MET4, x + 1.44, jog, x + 1.77, end)
+
+        # node vias in the gap between the rows, one beside each column
+        self.node_vias = {}
+        for column in range(1, self.columns - 1):
+            x = snap(self.lanes(column)[0] + 0.45)
+            y = snap(self.ys[1] + UNIT_SIDE + RING_TIE)
+            via2(x, y)
+            box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+            self.node_vias[column] = (x, y)
+
+    def draw_riser(self, riser_x):
+        """Node riser from the amplifier: met2 under the ring into the nearest column's node via."""
+        column = min(self.node_vias, key=lambda key: abs(self.node_vias[key][0] - riser_x))
+        x, y = self.node_vias[column]
+        low = self.riser_top()
+        box(MET2, min(x, riser_x) - 0.1, low - 0.1, max(x, riser_x) + 0.1, low + 0.1)
+        box(MET2, x - 0.1, low - 0.1, x + 0.1, y)
+
+    def riser_top(self):
+        """Level of the via2 that ends the amplifier's met3 riser, 1.34 um below the ring's capm."""
+        return snap(self.ys[0] - ISOLATION - 0.165)
+
+    def tie_ring(self, spine_x):
+        """Ring plate to the spine, on met2 below the ring's lower left dummy."""
+        x, y = snap(self.xs[0] + 0.76), snap(self.ys[0] - RING_TIE)
+        via2(x, y)
+        box(MET2, spine_x - 0.13, y - 0.1, x, y + 0.1)
 
     def lanes(self, column):
         """x of the landing of the upper and the lower unit of a column, which are its strip's contacts."""
@@ -734,10 +782,8 @@ class Trim:
                 mcon(x, p_contact)
                 via1(x, p_contact, upright=True)
 
-            # node tab of the plate, via2 and met2 up to the followers' shared source
-            box(MET3, middle - 0.165, self.ring_top + 0.1, middle + 0.165, self.level(NODE_VIA + 0.25))
-            via2(middle, self.level(NODE_VIA))
-            box(MET2, middle - 0.1, self.level(NODE_VIA), middle + 0.1, p_contact)
+            # node on met2 from the via between the rows, under the ring, up to the followers' shared source
+            box(MET2, middle - 0.1, self.node_vias[column][1], middle + 0.1, p_contact)
             mcon(middle, p_contact)
             via1(middle, p_contact, upright=True)
 
@@ -906,12 +952,15 @@ def build(path):
     trim_cell = library.new_cell("sense_amp_trim")
 
     amplifier = Amplifier()
-    trim = Trim(snap(amplifier.top + 0.2))
-    spine_x = snap(min(amplifier.x0 - SPINE_CLEAR, trim.bottom_pair_x() - ISOLATION - 0.25))
+    trim = Trim(snap(amplifier.top + 1.2))
+    spine_x = snap(min(amplifier.x0 - SPINE_CLEAR, trim.bottom_pair_x() - ISOLATION - 0.25, trim.xs[0] - 0.6))
+    riser_x = amplifier.risers["integrate_p"]
+    if abs(riser_x + amplifier.risers["integrate_n"]) > 0.001:
+        raise SystemExit("sense_amp layout: the node risers are not mirror images")
     cell = trim_cell
-    trim.draw(spine_x)
+    trim.draw(spine_x, riser_x)
     cell = top
-    amplifier.draw(spine_x, trim.base)
+    amplifier.draw(spine_x, trim.riser_top())
 
     # VDD: the amplifier's rail up the axis to the well taps of both switch rows
     box(MET1, -0.15, amplifier.vdd_tap, 0.15, trim.level(NTAP + 0.34))
