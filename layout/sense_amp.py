@@ -76,8 +76,7 @@ TRIM = {
 UNIT_SIDE = 1.0
 UNIT_PITCH = 1.84
 RING_SIDE = 2.7           # unit to ring unit, left and right
-RING_BELOW = 2.48         # unit to ring unit, below
-RING_ABOVE = 2.94         # unit to ring unit, above; the top row's ties reach down into its plate
+RING_GAP = 2.48           # unit to ring unit, below and above
 RING_TIE = 0.42           # dummy tie via3 from its dummy's edge
 
 # Units on the integration node, upper row then lower row, from the outer column toward the axis; a ring of
@@ -652,8 +651,8 @@ class Trim:
                  for column in range(self.columns - 2)]
         self.xs = [snap(inner[0] - RING_SIDE)] + inner + [snap(inner[-1] + RING_SIDE)]
         bottom = snap(base + 0.14 + RING_TIE + 0.165)
-        inner = [snap(bottom + RING_BELOW + row * UNIT_PITCH) for row in range(self.rows - 2)]
-        self.ys = [bottom] + inner + [snap(inner[-1] + RING_ABOVE)]
+        inner = [snap(bottom + RING_GAP + row * UNIT_PITCH) for row in range(self.rows - 2)]
+        self.ys = [bottom] + inner + [snap(inner[-1] + RING_GAP)]
         self.ring_top = snap(self.ys[-1] + UNIT_SIDE)
         self.drawn = []
         self.rails = {}
@@ -699,7 +698,7 @@ class Trim:
         x_left, x_right = self.xs[0] - 0.14, self.xs[-1] + UNIT_SIDE + 0.14
         reach = RING_TIE + 0.165
         box(MET3, x_left, self.ys[0] - reach, x_right, self.ys[0] + UNIT_SIDE + 0.14)
-        box(MET3, x_left, self.ys[-1] - reach, x_right, self.ys[-1] + UNIT_SIDE + 0.14)
+        box(MET3, x_left, self.ys[-1] - 0.14, x_right, self.ys[-1] + UNIT_SIDE + reach)
         for x in (self.xs[0], self.xs[-1]):
             box(MET3, x - 0.14, self.ys[0], x + UNIT_SIDE + 0.14, self.ys[-1] + UNIT_SIDE)
 
@@ -709,9 +708,9 @@ class Trim:
                 box(CAPM, x, y, x + UNIT_SIDE, y + UNIT_SIDE)
                 unit = self.unit(column, row)
                 if unit == ".":
-                    # tie the dummy's top plate to the ring plate, in the gap above the lower side units
+                    # tie the dummy's top plate to the ring plate outside it, or in the gap between the side units
                     via3(x + 0.24, y + 0.5)
-                    tie = y + UNIT_SIDE + RING_TIE if row == 1 else y - RING_TIE
+                    tie = y + UNIT_SIDE + RING_TIE if row in (1, self.rows - 1) else y - RING_TIE
                     square(VIA3, x + 0.24, tie, 0.1)
                     box(MET4, x + 0.075, min(tie, y + 0.5) - 0.165, x + 0.405, max(tie, y + 0.5) + 0.165)
                     continue
@@ -895,7 +894,8 @@ class Trim:
         """The two lower units of bit 0 on their own met3 plate (bottom0), top plates on VSS."""
         x = self.bottom_pair_x()
         right = snap(x + UNIT_SIDE + 0.5)
-        lower, upper = self.level(ISOLATION + 0.16), self.level(ISOLATION + 0.16 + UNIT_SIDE + 0.84)
+        lower = self.level(RING_TIE + 0.165 + ISOLATION)
+        upper = snap(lower + UNIT_SIDE + 0.84)
         for y in (lower, upper):
             box(CAPM, x, y, x + UNIT_SIDE, y + UNIT_SIDE)
             via3(x + 0.5, y + 0.5)
