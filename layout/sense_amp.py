@@ -90,7 +90,8 @@ UNIT_COUNT = {"0t": 1, "1": 1, "2": 2, "3": 4, "4": 8}
 # image of the strip written after it, with every device replaced by its twin; the strips of AXIS_STRIPS must
 # come out centred on the axis. HALF is the INP half from the axis outward, each slot a gate whose NMOS and
 # PMOS strips start at one x, as in a standard cell, and the INN half is its mirror image with every device
-# replaced by its twin.
+# replaced by its twin. A device without a twin is drawn on the INP half only, so both NAND latches that
+# drive DEC and OUT stand there and their nets stay off the far half.
 CENTRE = [
     ([["se_inv_n"], ["tail", "stop_p", "stop_n"],
       ["dummy", "input_p", "input_p", "input_n", "input_n", "input_p", "input_p", "input_n", "input_n", "dummy"],
@@ -102,22 +103,26 @@ CENTRE = [
 AXIS_STRIPS = ("input_p", "latch_pp")
 HALF = [
     ([["clear_p", "latch_np", "latch_nn", "dummy"]], []),
+    ([["set_na", "set_nb"]], [["set_pa", "set_pb"]]),
     ([["sense_pn"]], [["sense_pp"]]),
     ([["dec_na", "dec_nb"]], [["dec_pa", "dec_pb"]]),
-    ([["set_na", "set_nb"]], [["set_pa", "set_pb"]]),
+    ([["decb_nb", "decb_na"]], [["decb_pb", "decb_pa"]]),
     ([["out_na", "out_nb"]], [["out_pa", "out_pb"]]),
+    ([["outb_nb", "outb_na"]], [["outb_pb", "outb_pa"]]),
 ]
 TWINS = {
     "input_p": "input_n", "reset_ip": "reset_in", "detect_p": "detect_n", "latch_pp": "latch_pn",
     "latch_np": "latch_nn", "latch_nn": "latch_np", "clear_p": "clear_n", "sense_pn": "sense_nn",
-    "sense_pp": "sense_np", "dec_pa": "decb_pa", "dec_pb": "decb_pb", "dec_na": "decb_na", "dec_nb": "decb_nb",
-    "set_pa": "clr_pa", "set_pb": "clr_pb", "set_na": "clr_na", "set_nb": "clr_nb",
-    "out_pa": "outb_pa", "out_pb": "outb_pb", "out_na": "outb_na", "out_nb": "outb_nb",
+    "sense_pp": "sense_np", "set_pa": "clr_pa", "set_pb": "clr_pb", "set_na": "clr_na", "set_nb": "clr_nb",
     "se_inv_p": None, "se_inv_n": None, "tail": None, "stop_p": None, "stop_n": None, "limit": None,
 }
+for name in AMPLIFIER:
+    if name.startswith(("dec", "out")):
+        TWINS[name] = None
 UNCONTACTED = {"dec_mid", "decb_mid", "set_mid", "clear_mid", "out_mid", "outb_mid", "switch_bottom", "stop_mid"}
 
-# Each integration node rises on met3 from its reset drain straight into its trim plate
+# Each integration node rises on met3 from its reset drain past the amplifier's well tap, then on met2 under the
+# ring into its trim plate
 NODES = ("integrate_p", "integrate_n")
 
 # The inputs float while the amplifier fires, so they take adjacent tracks between two VSS shields and no
@@ -463,11 +468,14 @@ def pack_tracks(features, stack=(), stack_span=None):
     """Left-edge packing of the nets onto tracks, bottom up, twins on one track.
 
     A net reached from the NMOS row near where another net is reached from the PMOS row on the same layer
-    must lie below it, so that the two stubs never meet. The nets of stack take consecutive tracks, in order."""
-    spans = {}
+    must lie below it, so that the two stubs never meet. The nets of stack take consecutive tracks, in order.
+    At each level the nets reached from the NMOS row alone go first and those reached from the PMOS row alone
+    last, which keeps their stubs short."""
+    spans, sides = {}, {}
     for net, x, side, layer in features:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
+        sides.setdefault(net, set()).add(side)
     for net in stack:
         spans[net] = stack_span
     apart = lambda a, b: spans[a][1] + 0.8 < spans[b][0] or spans[b][1] + 0.8 < spans[a][0]
@@ -492,11 +500,15 @@ def pack_tracks(features, stack=(), stack_span=None):
             if side_a == "n" and side_b == "p" and layer_a == layer_b and group_of[net_a] != group_of[net_b] \
                     and abs(x_a - x_b) < clearance[layer_a]:
                 under[group_of[net_b]].add(group_of[net_a])
+    def rank(group):
+        reached = set().union(*(sides.get(net, {"n", "p"}) for net in group))
+        return 0 if reached == {"n"} else 2 if reached == {"p"} else 1
+
     tracks, top_of, occupied, level = {}, {}, {}, 0
     while len(top_of) < len(groups):
         ready = sorted((index for index in range(len(groups))
                         if index not in top_of and all(top_of.get(below, math.inf) < level for below in under[index])),
-                       key=lambda index: min(spans[net][0] for net in groups[index]))
+                       key=lambda index: (rank(groups[index]), min(spans[net][0] for net in groups[index])))
         if not ready and all(top < level for top in top_of.values()):
             cycle = sorted(net for index in range(len(groups)) if index not in top_of for net in groups[index])
             raise SystemExit(f"sense_amp layout: no track order exists for {cycle}; move a strip")
@@ -526,8 +538,7 @@ class Amplifier:
                 if net != rail:
                     self.features.append((net, snap(strip.x0 + x), strip.row, "metal"))
             for index, (x, token) in enumerate(strip.gates):
-                if token != "dummy":
-                    self.features.append((strip.gate_net(token, index), snap(strip.x0 + x + gate_shift(strip, index)),
+                self.features.append((strip.gate_net(token, index), snap(strip.x0 + x + gate_shift(strip, index)),
                                           strip.row, "poly"))
 
         # a gate tied to VDD reaches the PMOS row's nearest VDD contact through a track of its own
