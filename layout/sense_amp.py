@@ -126,8 +126,10 @@ UNCONTACTED = {"dec_mid", "decb_mid", "set_mid", "clear_mid", "out_mid", "outb_m
 NODES = ("integrate_p", "integrate_n")
 
 # The inputs float while the amplifier fires, so they take adjacent tracks between two VSS shields and no
-# switching net runs beside either of them.
+# switching net runs beside either of them. The latch nodes get the same pair of shields, so that se_b and the
+# decision nets couple into neither of them on one side only.
 SHIELDED = ("INP", "INN")
+LATCHES = ("latch_p", "latch_n")
 PORTS = ["INP", "INN", "SE", "RD"] + [f"TP{bit}" for bit in range(5)] + [f"TN{bit}" for bit in range(5)] \
     + ["OUT", "DEC", "VDD", "VSS"]
 
@@ -464,11 +466,12 @@ def place_row(row, x):
     return placed
 
 
-def pack_tracks(features, stack=(), stack_span=None):
+def pack_tracks(features, stacks=()):
     """Left-edge packing of the nets onto tracks, bottom up, twins on one track.
 
     A net reached from the NMOS row near where another net is reached from the PMOS row on the same layer
-    must lie below it, so that the two stubs never meet. The nets of stack take consecutive tracks, in order.
+    must lie below it, so that the two stubs never meet. The nets of each stack, given with the span that they
+    share, take consecutive tracks in order.
     At each level the nets reached from the NMOS row alone go first and those reached from the PMOS row alone
     last, which keeps their stubs short."""
     spans, sides = {}, {}
@@ -476,13 +479,12 @@ def pack_tracks(features, stack=(), stack_span=None):
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
         sides.setdefault(net, set()).add(side)
-    for net in stack:
-        spans[net] = stack_span
     apart = lambda a, b: spans[a][1] + 0.8 < spans[b][0] or spans[b][1] + 0.8 < spans[a][0]
     group_of, groups = {}, []
-    if stack:
+    for stack, span in stacks:
         for net in stack:
-            group_of[net] = 0
+            spans[net] = span
+            group_of[net] = len(groups)
         groups.append(list(stack))
     for net in sorted(spans, key=lambda name: (spans[name][0], name)):
         if net in group_of:
@@ -492,7 +494,7 @@ def pack_tracks(features, stack=(), stack_span=None):
         for name in group:
             group_of[name] = len(groups)
         groups.append(group)
-    height = lambda index: len(stack) if stack and index == 0 else 1
+    height = lambda index: len(groups[index]) if index < len(stacks) else 1
     clearance = {"metal": 0.4, "poly": 0.45}
     under = {index: set() for index in range(len(groups))}
     for net_a, x_a, side_a, layer_a in features:
@@ -553,11 +555,13 @@ class Amplifier:
         # shields tie to the VSS contact of the NMOS row nearest the axis
         self.shield_x = min((snap(strip.x0 + x) for strip in self.strips if strip.row == "n"
                              for x, net in strip.columns if net == "VSS"), key=abs)
-        shields = [("VSS:below", self.shield_x, "n", "metal"), ("VSS:above", self.shield_x, "n", "metal")]
-        inputs = [x for net, x, side, layer in self.features if net in SHIELDED] + [self.shield_x]
-        self.shield_span = (min(inputs), max(inputs))
-        self.tracks = pack_tracks(self.features + shields, stack=("VSS:below",) + SHIELDED + ("VSS:above",),
-                                  stack_span=self.shield_span)
+        self.stacks = []
+        for name, nets in (("inputs", SHIELDED), ("latches", LATCHES), ("clear", ("se_b",))):
+            xs = [x for net, x, side, layer in self.features if net in nets] + [self.shield_x]
+            self.stacks.append(((f"VSS:{name}_below",) + nets + (f"VSS:{name}_above",), (min(xs), max(xs))))
+        shields = [(net, self.shield_x, "n", "metal") for stack, span in self.stacks for net in stack
+                   if net.startswith("VSS:")]
+        self.tracks = pack_tracks(self.features + shields, self.stacks)
         self.n_top = snap(0.64 + max(strip.w for strip in self.strips if strip.row == "n"))
         first = snap(self.n_top + 0.75)
         self.levels = {net: snap(first + index * TRACK_PITCH) for net, index in self.tracks.items()}
@@ -583,8 +587,9 @@ class Amplifier:
                     if n and x == self.shield_x:
                         mcon(x, pad)
                         via1(x, pad, upright=True)
-                        box(MET2, x - 0.1, pad, x + 0.1, self.levels["VSS:above"])
-                        for shield in ("VSS:below", "VSS:above"):
+                        shields = [net for net in self.levels if net.startswith("VSS:")]
+                        box(MET2, x - 0.1, pad, x + 0.1, max(self.levels[net] for net in shields))
+                        for shield in shields:
                             landings.setdefault((shield, "metal"), []).append(x)
                     if not n and x == self.vdd_tie:
                         mcon(x, pad)
@@ -616,10 +621,11 @@ class Amplifier:
                     box(LI, a, level - 0.115, b, level + 0.115)
         box(NPC, self.x0, min(self.levels.values()) - 0.3, self.x1, max(self.levels.values()) + 0.2)
 
-        # tracks; the shields cover the inputs' whole span
+        # tracks; the shields cover their stack's whole span
+        stack_of = {net: span for stack, span in self.stacks for net in stack}
         for net, level in self.levels.items():
             if net.startswith("VSS:"):
-                xs = self.shield_span
+                xs = stack_of[net]
             else:
                 xs = [x for name, x, side, layer in self.features if name == net]
             box(MET1, min(xs) - 0.3, level - 0.13, max(xs) + 0.3, level + 0.13)
