@@ -126,8 +126,8 @@ UNCONTACTED = {"dec_mid", "decb_mid", "set_mid", "clear_mid", "out_mid", "outb_m
 NODES = ("integrate_p", "integrate_n")
 
 # The inputs float while the amplifier fires, so they take adjacent tracks between two VSS shields and no
-# switching net runs beside either of them. The latch nodes get the same pair of shields, so that se_b and the
-# decision nets couple into neither of them on one side only.
+# switching net runs beside either of them. The latch nodes get a pair of shields too, and so does se_b, which
+# falls as SE rises, so that no switching net runs beside one node of a pair and not the other.
 SHIELDED = ("INP", "INN")
 LATCHES = ("latch_p", "latch_n")
 PORTS = ["INP", "INN", "SE", "RD"] + [f"TP{bit}" for bit in range(5)] + [f"TN{bit}" for bit in range(5)] \

@@ -110,77 +110,113 @@ and every part that is not built.
 ## Sense amplifier layout
 
 The four sense amplifiers use one drawn cell, `sense_amp`, which
-`layout/sense_amp.py` draws with gdstk from today's schematic (`circuit/sense_amp.spice`
+`layout/sense_amp.py` draws with gdstk from the schematic (`circuit/sense_amp.spice`
 with its two instances of `circuit/trim_array.spice`). The rest of the macro stays
-schematic. You build the GDS and its figure, and check the cell, with:
+schematic. You build the GDS and its figure, check the cell and extract it with:
 
     make layout                                  # build/layout/sense_amp.gds
     make figures                                 # doc/sense_amp_layout.png
-    signoff run signoff/sense_amp.toml -j 2
+    signoff run signoff/sense_amp.toml --only lvs,drc,pex
+    signoff extract signoff/sense_amp.toml sense_amp
 
 The amplifier is one NMOS row under a PMOS row that faces it, wired in a single
-channel of met1 tracks between the two. The NMOS and PMOS devices of each gate
-stand in one slot, as in a standard cell. The input pair is split into two
-common-centroid groups with dummies (A A B B and B B A A), which flank the two
-NOR gates of the decision latch and the interdigitated latch pairs with
-dummies at the centre. The INN half is the mirror image of the INP half. The
-integration nodes run on a pair of met3 lines over the NMOS row that cross over
-at the axis, so that each half sees the mirror image of the other. The inputs
-float while the amplifier fires, so they lie on adjacent tracks between two VSS
-shields.
+channel of met1 tracks between the two. Contacts reach the tracks on met2 stubs
+and gates reach them on poly. The input pair is one interdigitated strip on the
+axis (A A B B A A B B with a dummy at each end), under the detect and latch PMOS
+strips. Each half holds one finger of each NMOS latch device in the same order,
+so that pair is interdigitated across the axis. The INN half is the mirror image of the
+INP half, except that both NAND latches that drive DEC and OUT stand on the INP
+half, which keeps their nets off the far half. Tracks are packed from the NMOS
+row up, and at each level the nets reached from the NMOS row alone go first and
+those reached from the PMOS row alone go last.
 
-Each trim array is a block of 4 by 5 MIM units of 1.0 um in a ring of dummy
-units, and its switches stand in slices under it. The two arrays are mirror
-images about the axis. Dummy gates and dummy units are tied to their own
-diffusion or plate, so LVS drops them.
+Three groups of tracks lie between VSS shields: the inputs, which float while
+the amplifier fires, the two latch nodes, and se_b on its own, which falls as SE
+rises. A net that runs beside one node of a pair and not the other shifts the
+offset. Before the latch nodes and se_b were shielded, the offset bench on the
+extracted amplifier gave 12.1 mV of untrimmed offset at tt and 18.5 mV at ff_hot.
+
+Each trim array holds 2 rows of 8 MIM units of 1.0 um at the least capm spacing
+on one met3 plate, which is the integration node. A ring of dummy units
+surrounds it on a met3 plate of its own, and that plate and the top plate of
+every dummy are tied to VSS, so no dummy floats or loads the node. The ring keeps
+1.34 um (capm.11) from the node plate on every side. Each unit's top plate leaves
+on a met4 lane across the ring to its switch and follower in a row above the
+array. The node reaches the followers on met2 under the ring from a via beside
+each column, and it reaches the amplifier's reset drain on met2 under the ring
+and on met3 from there. The two series units of bit 0 sit on their own plate
+beside the switch row. The two arrays are mirror images about the axis.
 
 Every size and count is in the tables at the top of the script: `AMPLIFIER` and
-`TRIM` (kind, total width, length, fingers and nets of each device), `UNIT_SIDE`
-and `BASE_SIDE`, `UNITS` with `UNIT_COUNT` (the bit of each trim unit, by column),
-`SLICES` (the switch slices and the array column that each sits under), and
-`CENTRE`, `HALF` and `TWINS` (the strips of each slot). The script stops with a
-message when the fingers or units that it draws differ from the device tables,
-when a strip does not chain, or when no track order exists.
+`TRIM` (kind, width, length, fingers and nets of each device), `UNIT_SIDE`,
+`UNIT_PITCH`, `RING_SIDE` and `RING_GAP`, `ARRAY` with `UNIT_COUNT` (the bit of
+each trim unit), and `CENTRE`, `HALF` and `TWINS` (the strips of each slot). The
+script stops with a message when the fingers or units that it draws differ from
+the device tables, when a strip does not chain, or when no track order exists.
 
 | Check or figure | Result |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and netgen | match |
-| Area, `sense_amp.area_um2` | 1676.8 um2 (39.4 x 42.6 um) |
-| Wiring capacitance, `sense_amp.wiring_fF` | 187.4 fF in all, 17.6 fF on each integration node |
+| LVS, Magic and netgen | 152 devices and 18 ports match |
+| Area, `sense_amp.area_um2` | 1360.6 um2 (43.5 x 31.3 um) |
+| Wiring capacitance, `sense_amp.wiring_fF` | 226.2 fF |
 | Planted fault, a trim unit without its top-plate via | caught by LVS |
 
-The offset bench on the extracted amplifier, with the column mux and precharge
-from the schematic, gives these figures in runs without samples
-(`signoff run signoff/sense_amp.toml -j 2`):
+The wiring of the main nodes, in fF, from the extracted netlist
+(`build/extracted/sense_amp.spice`):
 
-| Corner | Untrimmed offset | Largest trim step | Range beyond the offset |
-|---|---|---|---|
-| tt | -0.27 mV | 4.98 mV | 37.9 mV |
-| ff_hot | -1.77 mV | 6.04 mV | 30.0 mV |
-| ss_cold, ss_hot, sf_hot | bench stops | | |
+| Node | Total | To VSS | To VDD | To trim top plates | To other nets |
+|---|---|---|---|---|---|
+| integrate_p | 19.6 | 8.2 | 1.5 | 5.8 | 4.1 |
+| integrate_n | 19.6 | 7.5 | 1.8 | 5.8 | 4.6 |
+| latch_p | 15.1 | 7.5 | 0.3 | 0 | 7.4 |
+| latch_n | 15.4 | 7.7 | 0.2 | 0 | 7.5 |
 
-At ss_cold, ss_hot and sf_hot the bench stops near a trip point with the
-decision latch between logic levels. The extracted amplifier is too slow for
-the 2.5 ns firing window there, because the layout adds 17.6 fF of wiring to
-each integration node and the trim plates follow the node at code 0, against a
-node of 25 fF that the base capacitor was sized to reach.
+The sense bench was run on the schematic (`signoff sim signoff/tatsensecal.toml
+sense --corner C`) and on the extracted amplifier, with a copy of that
+configuration whose `sense_amp` cell takes `layout = "build/layout/sense_amp.gds"`.
+On the extracted netlist the bench prints its figures and then stops, because its
+probe of the input pair names the schematic's device.
 
-The trim weights suffer for the same reason. The switched side of every unit
-is its met3 bottom plate, and an off unit's plate follows the node, so the
-plate's own capacitance to the substrate and its wiring subtract from the
-bit's step. At tt on the extracted layout bit 0 moves the offset by less than
-0.1 mV and bit 1 by about 3 mV. A unit whose top plate sits on the switch and
-whose bottom plate sits on the node would keep that capacitance on the node
-as a fixed load instead.
+| Corner | Netlist | SE to OUT | SE to DEC | Energy a firing | Sense errors |
+|---|---|---|---|---|---|
+| tt | schematic | 961 ps | 944 ps | 183 fJ | 0 |
+| tt | extracted | 2085 ps | 2094 ps | 435 fJ | 4 |
+| ss_hot | schematic | 1623 ps | 1593 ps | 147 fJ | 0 |
+| ss_hot | extracted | no decision in the window | | 324 fJ | 14 |
 
-Signoff counts the trim_step row as measured on layout only when every cell of
-its bench is drawn. The offset bench drives the amplifier through the column
-mux and precharge, which stay schematic, so the item `trim_step/schematic`
-(the same bench on the extracted amplifier) stands in for it, and both are on
-the pending list. The macro's configuration, `signoff/tatsensecal.toml`, still
-simulates the schematic of `sense_amp`. Its cell takes
-`layout = "build/layout/sense_amp.gds"` to simulate the extracted netlist.
+The offset bench (`signoff sim signoff/sense_amp.toml offset --corner C`) always
+simulates the extracted amplifier, with the column around it drawn from kit
+devices. It was run without samples:
+
+| Corner | Untrimmed offset | Residual offset | Largest trim step | Range beyond the offset |
+|---|---|---|---|---|
+| tt | 1.03 mV | 0.66 mV | 3.80 mV | 38.5 mV |
+| ff_hot | 2.72 mV | 0.28 mV | 3.85 mV | 20.1 mV |
+| ss_hot | bench stops | | | |
+
+At ss_hot the offset bench stops with the decision latch at 0.18 V, between
+logic levels, because the extracted amplifier does not decide within the firing
+window there.
+
+The layout does not meet its targets yet. The wiring is 19.6 fF on each
+integration node against 6 fF, and about 15 fF on each latch node against 5 fF.
+The extracted amplifier is more than twice as slow as the schematic and takes
+2.4 times its energy at tt, against a limit of 25%, and it fails at ss_hot. The
+same bench at tt on the extracted netlist with its wiring capacitors removed
+gives 961 ps from SE to OUT, and with only the wiring of the integration and
+latch nodes kept it gives 1658 ps, so those four nodes cost about three fifths
+of the added delay and the nets of the decision gates the rest. Each latch node
+carries about 44 um of poly gate stubs through the channel and a track 22 um
+long.
+Most of the integration node's wiring lies in the trim array: the node plate
+itself, the eight met2 taps under the ring and the top-plate lanes that cross
+the plate. The targets need a floorplan in which the latch and decision gates
+are wired locally rather than through one channel shared by every net.
+
+The macro's configuration, `signoff/tatsensecal.toml`, still simulates the
+schematic of `sense_amp`. Its cell takes `layout = "build/layout/sense_amp.gds"`
+to simulate the extracted netlist.
 
 ## Getting started
 
