@@ -315,3 +315,32 @@ bench, schematic). The lower gm/Id widens the trim range where the MIM is
 low, and the largest step is 4.3 mV against 8 mV, so the floor is dropped
 from the plan and the step is judged directly.
 
+
+Extracted sense amplifier too slow for the firing window
+--------------------------------------------------------
+
+The sense amplifier has been drawn three times, and each extracted draw is
+slower than the firing window allows at the slow corners.
+
+#. The first draw, for the first amplifier, put 17.6 fF of wiring on each
+   integration node. The offset bench on the extracted amplifier stopped at
+   ss_cold, ss_hot and sf_hot with the decision latch between logic levels.
+#. The redraw for the redesigned amplifier switched every trim unit's top
+   plate and put the met3 bottom plate on the node, so that the plate's
+   parasitic became a fixed load instead of subtracting from the bit. It
+   carried 25.4 fF on each integration node and 16 fF on each latch node,
+   and took 2120 ps from SE to OUT at tt against 914 ps for the schematic
+   (sense bench).
+#. The dummy ring moved to a VSS plate of its own, the channel's tracks were
+   ordered by row, and the latch nodes and se_b were shielded. The wiring fell
+   to 19.6 fF on each integration node and 15 fF on each latch node. SE to OUT
+   is 2085 ps at tt against 961 ps, and at ss_hot the amplifier does not
+   decide within the 2.5 ns window (sense bench, extracted).
+
+The cause is the floorplan, in which every net shares one channel of about
+19 met1 tracks. Each latch node carries about 44 um of poly gate stubs and a
+22 um track, and most of the integration node's wiring lies in the trim
+array's node plate and its taps. With the wiring of the integration and latch
+nodes removed from the extracted netlist, SE to OUT at tt falls to 1658 ps,
+and with all wiring removed to 961 ps. The macro's benches therefore simulate
+the schematic of the amplifier until a floorplan with local wiring is drawn.

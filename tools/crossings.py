@@ -24,7 +24,7 @@ BENCHES = {
     "decoder": [],
     "column": [],
     "sense": [],
-    "offset": [],
+    "offset": ["--samples", "5"],
     "read": [],
 }
 
@@ -39,7 +39,7 @@ def run(bench, corner, options, label):
     """One signoff sim run in its own folder, with what it printed and its CPU time."""
     name = f"{bench}_{corner}" + ("_" + "_".join(re.sub(r"\W", "", item) for item in options) if options else "")
     folder = os.path.join(OUT, name)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder] + options
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder, "-j", "1"] + options
     start = time.time()
     result = subprocess.run(command, capture_output=True, text=True)
 

@@ -40,7 +40,7 @@ amplifiers fire, so the bitline swing stays small.
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Clock. The low phase precharges, a rising edge starts an access |
+| CLK | in | Clock, rated cycle 8 ns (125 MHz) with a 50% duty cycle at every corner. The low phase precharges, a rising edge starts an access |
 | RST_N | in | Reset, active low, synchronised inside. Its release starts calibration |
 | CS, WE | in | Access enable and write enable, registered at the rising edge |
 | A[5:0] | in | Word address: A[5:2] row, A[1:0] column |
