@@ -53,59 +53,12 @@ A read or write before READY is ignored and Q stays unchanged.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and
-estimated wire loads. The sense amplifier is drawn (see the next section), but
-the macro's benches still simulate its schematic, so no figure here comes from
-an extracted layout, and the read-path model is not built. The logic runs in
-ngspice as one Icarus co-simulation, which draws no current, so the read
-energy and standby leakage leave out the logic's own flip-flops and gates;
-they include the kit cells at the logic boundary (pin buffers, the reference
-flip-flop and the core's input buffers).
-
-The sense amplifier and its trim arrays were redesigned after the function,
-read, snm and standby runs below, so those rows still describe the amplifier
-as first built; the offset and sense rows come from the redesigned one.
-
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Bit errors of 272 | 0 at tt, ss_cold, ss_hot, ff_hot and sf_hot | 0 | function bench at each corner |
-| Wordlines and column selects high at once, most | 1 and 1 at every corner | 1 wordline (own row) | function bench at each corner |
-| Bit errors and cell errors of the read sequence (six mixed words) | 0 and 0 at every corner | 0 (own rows) | read bench at each corner |
-| Q transitions through calibration and writes | 0 at every corner | 0 (own row) | read bench at each corner |
-| Read access, wordline to Q | 2.07 ns (ss_cold), 2.25 ns (ss_hot), 1.44 ns (tt) | 5 ns at the slow corners, 3 ns stretch | read bench |
-| Read energy, largest of six reads | 4.27 pJ at tt, logic left out (not met) | 3 pJ | read bench at tt |
-| Bitline and data-line differential at SE, smallest | 195 and 140 mV (tt), 280 and 206 mV (ss_cold), 117 and 85 mV (ss_hot), 148 and 102 mV (ff_hot), 131 and 89 mV (sf_hot) | 40 mV on the data lines (own row) | read bench at each corner |
-| Data-line differential at SE, largest | 155 mV at tt (not met) | 120 mV (own row) | read bench at tt |
-| Bitlines and data lines, highest above vdd and lowest | 305 and -249 mV (tt), 225 and -250 mV (ss_cold), 203 and -191 mV (ss_hot), 328 and -226 mV (ff_hot), 249 and -189 mV (sf_hot), none met | 100 and -100 mV (own rows) | read bench at each corner |
-| Half-selected bitline swing, largest | 1227 mV (tt), 1404 mV (ss_cold), 837 mV (ss_hot), 1118 mV (ff_hot), 982 mV (sf_hot) | | read bench at each corner |
-| Read SNM, worst of 50 samples | 311 mV (sf_hot) to 414 mV (tt) | 80 mV | snm bench, 50 samples a corner |
-| Write margin, worst of 50 samples | 484 mV (ss_hot) to 593 mV (tt) | 200 mV (own row) | snm bench, 50 samples a corner |
-| Trim step, largest of all 62 adjacent pairs | 2.4 mV (ff_hot) to 4.3 mV (ss_cold, codes -1 and 0) | 8 mV | offset bench, runs without samples |
-| Residual offset after trim, worst of 20 samples | 2.2 mV (sf_hot) to 4.2 mV (ff_hot, sample 14) | 8 mV | offset bench, 20 samples at every corner |
-| Trim range left beyond the offset, worst of 20 samples | 23.3 mV (ff_hot, sample 20) to 61.4 mV (ss_cold) | 0 | offset bench, 20 samples at every corner |
-| Untrimmed offset, worst of 20 samples | 11.5 mV (ss_cold) to 22.2 mV (ff_hot) | | offset bench, 20 samples at every corner |
-| Sense amplifier energy per firing, 100 mV split, own supply | 0.143 pJ repeating the data, 0.184 pJ raising OUT and DEC (not met) | 0.13 pJ budget | sense bench at tt |
-| SE to OUT and to DEC, 40 mV split | 1.43 and 1.41 ns (ss_cold), 1.63 and 1.60 ns (ss_hot) (not met) | 1.2 ns budget | sense bench |
-| SE input capacitance per amplifier | 3.3 to 4.0 fF | 6 fF budget | sense bench at every corner |
-| Data-line excursion while floating after SE | 246 to 341 mV, split changed by 49 to 82 mV, no lift above VDD after SE falls | | sense bench at every corner |
-| Standby leakage, logic left out | 62 nA at 27 C, 4.6 uA at 125 C | 200 nA, 5 uA stretch | standby bench at tt |
-
-The read bench takes each block's energy from its own supply source. At tt
-the largest read (the first, with Q rising on bits 0 and 2) splits as
-follows.
-
-| Supply domain | Energy (pJ) |
-|---|---|
-| VDD_SENSE | 1.55 |
-| VDD_DECODER | 1.03 |
-| VDD_TIMER | 0.83 |
-| VDD_ARRAY | 0.44 |
-| VDD_BOUNDARY | 0.27 |
-| VDD_OUTPUT | 0.08 |
-| VDD_COLUMN | 0.08 |
+RESULTS_TABLE
 
 `signoff/pending` lists every row that is not met yet with its best figure,
-and every part that is not built.
+and every part that is not built. The crossings of the specification's ranges
+are in `doc/crossings.rst`, and the design review with the run that covers
+each of its cases in `doc/design_review.rst`.
 
 ## Sense amplifier layout
 
