@@ -1,6 +1,7 @@
 """Sense amplifier layout"""
 
 import argparse
+import itertools
 import math
 import os
 
@@ -85,31 +86,49 @@ RING_TIE = 0.42           # dummy tie via3 from its dummy's edge
 ARRAY = ["0t 4 3 4 2 4 3 4", "1 4 3 4 2 4 3 4"]
 UNIT_COUNT = {"0t": 1, "1": 1, "2": 2, "3": 4, "4": 8}
 
-# Amplifier slots, each an NMOS row part under a PMOS row part; a number is extra space in um before the
-# next strip. CENTRE is drawn as written, across the axis, and a strip that starts with "~" is the mirror
-# image of the strip written after it, with every device replaced by its twin; the strips of AXIS_STRIPS must
-# come out centred on the axis. HALF is the INP half from the axis outward, each slot a gate whose NMOS and
-# PMOS strips start at one x, as in a standard cell, and the INN half is its mirror image with every device
-# replaced by its twin. A device without a twin is drawn on the INP half only, so both NAND latches that
-# drive DEC and OUT stand there and their nets stay off the far half.
-CENTRE = [
-    ([["se_inv_n"], ["tail", "stop_p", "stop_n"],
-      ["dummy", "input_p", "input_p", "input_n", "input_n", "input_p", "input_p", "input_n", "input_n", "dummy"],
-      ["limit"], 1.81],
-     [["se_inv_p"], 0.43, ["reset_ip"], ["dummy", "detect_p", "detect_p", "dummy"],
-      ["dummy", "latch_pp", "latch_pn", "dummy"], ["~", "dummy", "detect_p", "detect_p", "dummy"], ["~", "reset_ip"],
-      1.67]),
-]
-AXIS_STRIPS = ("input_p", "latch_pp")
-HALF = [
-    ([["clear_p", "latch_np", "latch_nn", "dummy"]], []),
-    ([["set_na", "set_nb"]], [["set_pa", "set_pb"]]),
-    ([["sense_pn"]], [["sense_pp"]]),
-    ([["dec_na", "dec_nb"]], [["dec_pa", "dec_pb"]]),
-    ([["decb_nb", "decb_na"]], [["decb_pb", "decb_pa"]]),
-    ([["out_na", "out_nb"]], [["out_pa", "out_pb"]]),
-    ([["outb_nb", "outb_na"]], [["outb_pb", "outb_pa"]]),
-]
+# Amplifier bands, each an NMOS row under a PMOS row with its own channel of met1 tracks between them. The
+# input band holds the input pair, the tail and the reset devices under the trim arrays. The latch band below it
+# is drawn upside down, so that the two share one substrate tap, and it holds the detectors, the latch, the
+# sense inverters and the logic, so that the latch nodes stay inside it.
+# In a slot a number is extra space in um before the next strip, and "^net" is a met3 link that carries the
+# net to the other band. CENTRE is drawn as written, across the axis, and a strip that starts with "~" is the
+# mirror image of the strip written after it, with every device replaced by its twin; the strips listed in
+# "axis" must come out centred on the axis. HALF is the INP half from the axis outward, each slot a gate whose
+# NMOS and PMOS strips start at one x, as in a standard cell, and the INN half is its mirror image with every
+# device and net replaced by its twin. A device without a twin is drawn on the INP half only. The stacks name
+# the nets that lie between VSS shields.
+RISER = 0.65
+INPUTS = {
+    "centre": [
+        ([0.08, "^SE", "^sense_pb", ["tail", "stop_p", "stop_n"], "^integrate_p",
+          ["dummy", "input_p", "input_p", "input_n", "input_n", "input_p", "input_p", "input_n", "input_n", "dummy"],
+          "^integrate_n", ["limit"], "^sense_nb", 1.3],
+         [["reset_ip"], 8.5, ["~", "reset_ip"]]),
+    ],
+    "axis": ("input_p",),
+    "half": [],
+    "stacks": (("inputs", ("INP", "INN")),),
+    "first": ("integrate_p", "integrate_n"),
+}
+LATCH = {
+    "centre": [
+        ([["clear_p", "latch_np", "latch_nn", "dummy"], ["~", "clear_p", "latch_np", "latch_nn", "dummy"]],
+         [["dummy", "detect_p", "detect_p", "dummy"], ["dummy", "latch_pp", "latch_pn", "dummy"],
+          ["~", "dummy", "detect_p", "detect_p", "dummy"]]),
+    ],
+    "axis": ("latch_pp",),
+    "half": [
+        (["^integrate_p", ["sense_pn"]], [RISER, ["sense_pp"]]),
+        (["^sense_pb", ["set_na", "set_nb"]], [RISER, ["set_pa", "set_pb"]]),
+        (["^SE", ["se_inv_n"]], [RISER, ["se_inv_p"]]),
+        ([["dec_na", "dec_nb"]], [["dec_pa", "dec_pb"]]),
+        ([["decb_nb", "decb_na"]], [["decb_pb", "decb_pa"]]),
+        ([["out_na", "out_nb"]], [["out_pa", "out_pb"]]),
+        ([["outb_nb", "outb_na"]], [["outb_pb", "outb_pa"]]),
+    ],
+    "stacks": (("latches", ("latch_p", "latch_n")), ("clear", ("se_b",))),
+}
+BANDS = (INPUTS, LATCH)
 TWINS = {
     "input_p": "input_n", "reset_ip": "reset_in", "detect_p": "detect_n", "latch_pp": "latch_pn",
     "latch_np": "latch_nn", "latch_nn": "latch_np", "clear_p": "clear_n", "sense_pn": "sense_nn",
@@ -125,11 +144,12 @@ UNCONTACTED = {"dec_mid", "decb_mid", "set_mid", "clear_mid", "out_mid", "outb_m
 # ring into its trim plate
 NODES = ("integrate_p", "integrate_n")
 
+# The logic band is drawn upright and then mirrored about y = 0.17, so that its substrate tap lands on the core's
+LOGIC_ORIGIN = 0.34
+
 # The inputs float while the amplifier fires, so they take adjacent tracks between two VSS shields and no
-# switching net runs beside either of them. The latch nodes get a pair of shields too, and so does se_b, which
-# falls as SE rises, so that no switching net runs beside one node of a pair and not the other.
-SHIELDED = ("INP", "INN")
-LATCHES = ("latch_p", "latch_n")
+# switching net runs beside either of them. The latch nodes get shields too, and so does se_b, which falls as
+# SE rises, so that no switching net runs beside one node of a pair and not the other.
 PORTS = ["INP", "INN", "SE", "RD"] + [f"TP{bit}" for bit in range(5)] + [f"TN{bit}" for bit in range(5)] \
     + ["OUT", "DEC", "VDD", "VSS"]
 
@@ -330,7 +350,8 @@ NET_TWINS = net_twins()
 
 def check_counts():
     drawn = {}
-    for part, mirror in ((CENTRE, False), (HALF, True)):
+    parts = [(part, mirror) for band in BANDS for part, mirror in ((band["centre"], False), (band["half"], True))]
+    for part, mirror in parts:
         for rows in part:
             for strip in rows[0] + rows[1]:
                 if not isinstance(strip, list):
@@ -405,7 +426,7 @@ def slot_strips(slot):
     for strips in slot:
         made = []
         for tokens in strips:
-            if isinstance(tokens, (int, float)):
+            if isinstance(tokens, (int, float, str)):
                 made.append(tokens)
                 continue
             twin = tokens[0] == "~"
@@ -421,59 +442,71 @@ def slot_strips(slot):
 def row_width(strips):
     placed = [strip for strip in strips if isinstance(strip, Strip)]
     return sum(strip.width for strip in placed) + STRIP_GAP * max(len(placed) - 1, 0) \
-        + sum(space for space in strips if not isinstance(space, Strip))
+        + sum(RISER if isinstance(space, str) else space for space in strips if not isinstance(space, Strip))
 
 
-def place_amplifier():
-    """Every strip with its x: the centre slots across the axis, then the left half outward and its mirror image."""
-    strips = []
-    centre = [slot_strips(slot) for slot in CENTRE]
+def place_band(band):
+    """Every strip and riser with its x: the centre slots across the axis, then the left half outward and its
+    mirror image."""
+    strips, risers = [], {}
+    centre = [slot_strips(slot) for slot in band["centre"]]
     widths = [max(row_width(n), row_width(p)) for n, p in centre]
     total = sum(widths) + STRIP_GAP * (len(widths) - 1)
     cursor = -total / 2
     for rows, width in zip(centre, widths):
         for row in rows:
-            strips.extend(place_row(row, cursor + (width - row_width(row)) / 2))
+            placed, found = place_row(row, cursor + (width - row_width(row)) / 2)
+            strips.extend(placed)
+            risers.update(found)
         cursor += width + STRIP_GAP
     for strip in strips:
-        if any(token in AXIS_STRIPS for token in strip.tokens) and abs(2 * strip.x0 + strip.width) > 0.011:
+        if any(token in band["axis"] for token in strip.tokens) and abs(2 * strip.x0 + strip.width) > 0.011:
             raise SystemExit(f"sense_amp layout: {strip.tokens} is off the axis by {strip.x0 + strip.width / 2:.3f} um")
     inner = total / 2 + STRIP_GAP
-    for slot in HALF:
+    for slot in band["half"]:
         rows = slot_strips(slot)
         width = max(row_width(row) for row in rows)
         for row in rows:
-            for strip in place_row(row, -inner - width):
+            placed, found = place_row(row, -inner - width)
+            for strip in placed:
                 strips.append(strip)
                 if TWINS[next(token for token in strip.tokens if token != "dummy")] is not None:
                     tokens, nets = mirrored(strip.tokens, strip.nets)
                     strips.append(Strip(tokens, nets, snap(-strip.x0 - strip.width)))
+            for net, x in found.items():
+                risers[net] = x
+                if NET_TWINS.get(net, net) != net:
+                    risers[NET_TWINS[net]] = -x
         inner += width + STRIP_GAP
     for strip in strips:
         check_strip(strip)
-    return strips
+    return strips, risers
 
 
 def place_row(row, x):
-    placed = []
+    placed, risers = [], {}
     for strip in row:
+        if isinstance(strip, str):
+            risers[strip[1:]] = snap(x + 0.05)
+            x += RISER
+            continue
         if not isinstance(strip, Strip):
             x += strip
             continue
         strip.x0 = snap(x)
         x += strip.width + STRIP_GAP
         placed.append(strip)
-    return placed
+    return placed, risers
 
 
-def pack_tracks(features, stacks=()):
+def pack_tracks(features, stacks=(), first=()):
     """Left-edge packing of the nets onto tracks, bottom up, twins on one track.
 
     A net reached from the NMOS row near where another net is reached from the PMOS row on the same layer
     must lie below it, so that the two stubs never meet. The nets of each stack, given with the span that they
     share, take consecutive tracks in order.
-    At each level the nets reached from the NMOS row alone go first and those reached from the PMOS row alone
-    last, which keeps their stubs short."""
+    At each level the nets given as first go first, then the nets reached from the NMOS row alone, and those
+    reached from the PMOS row alone last, which keeps their stubs short."""
     spans, sides = {}, {}
     for net, x, side, layer in features:
         low, high = spans.get(net, (x, x))
@@ -504,7 +537,7 @@ def pack_tracks(features, stacks=()):
                 under[group_of[net_b]].add(group_of[net_a])
     def rank(group):
         reached = set().union(*(sides.get(net, {"n", "p"}) for net in group))
-        return 0 if reached == {"n"} else 2 if reached == {"p"} else 1
+        return -1 if set(group) & set(first) else 0 if reached == {"n"} else 2 if reached == {"p"} else 1
 
     tracks, top_of, occupied, level = {}, {}, {}, 0
     while len(top_of) < len(groups):
@@ -528,11 +561,11 @@ def pack_tracks(features, stacks=()):
     return tracks
 
 
-class Amplifier:
-    def __init__(self):
-        self.strips = place_amplifier()
-        self.x0 = min(strip.x0 for strip in self.strips) - 0.4
-        self.x1 = max(strip.x0 + strip.width for strip in self.strips) + 0.4
+class Band:
+    def __init__(self, band, nodes=()):
+        self.strips, self.links = place_band(band)
+        self.x0 = min([strip.x0 for strip in self.strips] + list(self.links.values())) - 0.4
+        self.x1 = max([strip.x0 + strip.width for strip in self.strips] + list(self.links.values())) + 0.4
         self.features = []
         for strip in self.strips:
             rail = "VSS" if strip.row == "n" else "VDD"
@@ -541,7 +574,9 @@ class Amplifier:
                     self.features.append((net, snap(strip.x0 + x), strip.row, "metal"))
             for index, (x, token) in enumerate(strip.gates):
                 self.features.append((strip.gate_net(token, index), snap(strip.x0 + x + gate_shift(strip, index)),
-                                          strip.row, "poly"))
+                                      strip.row, "poly"))
+        for net, x in self.links.items():
+            self.features.append((net, x, "n", "metal"))
 
         # a gate tied to VDD reaches the PMOS row's nearest VDD contact through a track of its own
         gates = [x for net, x, side, layer in self.features if net == "VDD" and side == "n"]
@@ -552,30 +587,32 @@ class Amplifier:
             self.vdd_tie = min(contacts, key=lambda x: min(abs(x - gate) for gate in gates))
             self.features.append(("VDD", self.vdd_tie, "p", "metal"))
 
-        # shields tie to the VSS contact of the NMOS row nearest the axis
-        self.shield_x = min((snap(strip.x0 + x) for strip in self.strips if strip.row == "n"
-                             for x, net in strip.columns if net == "VSS"), key=abs)
-        self.stacks = []
-        for name, nets in (("inputs", SHIELDED), ("latches", LATCHES), ("clear", ("se_b",))):
-            xs = [x for net, x, side, layer in self.features if net in nets] + [self.shield_x]
-            self.stacks.append(((f"VSS:{name}_below",) + nets + (f"VSS:{name}_above",), (min(xs), max(xs))))
-        shields = [(net, self.shield_x, "n", "metal") for stack, span in self.stacks for net in stack
-                   if net.startswith("VSS:")]
-        self.tracks = pack_tracks(self.features + shields, self.stacks)
+        # each stack's shields tie to the VSS contact of the NMOS row nearest the middle of its nets
+        vss = [snap(strip.x0 + x) for strip in self.strips if strip.row == "n" for x, net in strip.columns if net == "VSS"]
+        self.stacks, self.shield_of = [], {}
+        for name, nets in band["stacks"]:
+            xs = [x for net, x, side, layer in self.features if net in nets]
+            tie = min(vss, key=lambda x: abs(x - (min(xs) + max(xs)) / 2))
+            stack = (f"VSS:{name}_below",) + nets + (f"VSS:{name}_above",)
+            self.stacks.append((stack, (min(xs + [tie]), max(xs + [tie]))))
+            self.shield_of[stack[0]] = self.shield_of[stack[-1]] = tie
+        shields = [(net, x, "n", "metal") for net, x in self.shield_of.items()]
+        self.tracks = pack_tracks(self.features + shields, self.stacks, band.get("first", ()))
         self.n_top = snap(0.64 + max(strip.w for strip in self.strips if strip.row == "n"))
         first = snap(self.n_top + 0.75)
         self.levels = {net: snap(first + index * TRACK_PITCH) for net, index in self.tracks.items()}
         self.p_bottom = snap(max(self.levels.values()) + 0.8)
         self.vdd_tap = snap(self.p_bottom + max(strip.w for strip in self.strips if strip.row == "p") + 0.3)
         self.top = snap(self.vdd_tap + 0.34 + 0.4)
+        self.link_y = snap(self.n_top + 0.3)
 
         # each node rises from its reset drain
         self.risers = {}
-        for net in NODES:
+        for net in nodes:
             self.risers[net] = next(x for name, x, side, layer in self.features
                                     if name == net and side == "p" and layer == "metal")
 
-    def draw(self, spine_x, riser_top):
+    def draw(self, spine_x, riser_top=None):
         landings = {}
         for strip in self.strips:
             n = strip.row == "n"
@@ -584,10 +621,10 @@ class Amplifier:
             for net, x, pad in metal:
                 if net == ("VSS" if n else "VDD"):
                     box(LI, x - 0.085, 0.2 if n else pad, x + 0.085, pad if n else self.vdd_tap + 0.14)
-                    if n and x == self.shield_x:
+                    shields = [shield for shield, tie in self.shield_of.items() if n and tie == x]
+                    if shields:
                         mcon(x, pad)
                         via1(x, pad, upright=True)
-                        shields = [net for net in self.levels if net.startswith("VSS:")]
                         box(MET2, x - 0.1, pad, x + 0.1, max(self.levels[net] for net in shields))
                         for shield in shields:
                             landings.setdefault((shield, "metal"), []).append(x)
@@ -604,6 +641,12 @@ class Amplifier:
             for net, x, start in poly:
                 box(POLY, x - 0.075, self.levels[net], x + 0.075, start)
                 landings.setdefault((net, "poly"), []).append(x)
+
+        # links to the other band: met2 from the track down to a via2 above the NMOS row
+        for net, x in self.links.items():
+            box(MET2, x - 0.14, self.link_y, x + 0.14, self.levels[net])
+            via2(x, self.link_y)
+            landings.setdefault((net, "metal"), []).append(x)
 
         # land the stubs on their tracks; stubs of one net that come close share a contact
         for (net, layer), xs in landings.items():
@@ -961,32 +1004,79 @@ class Trim:
             raise SystemExit("sense_amp layout: every plate of bits 1 to 4 needs one follower and one switch")
 
 
+def link_routes(core, logic):
+    """Met3 paths of the nets that pass between the bands: down from the core's via, across at a level of
+    their own and down to the latch band's via. The levels are tried in every order until no two paths of
+    different nets come closer than the met3 spacing."""
+    nets = sorted(core.links)
+    if sorted(logic.links) != nets:
+        raise SystemExit(f"sense_amp layout: the bands link {nets} and {sorted(logic.links)}")
+    high, low = core.link_y, snap(LOGIC_ORIGIN - logic.link_y)
+    middle = (high + low) / 2
+    levels = [snap(middle + 0.63 * (index - (len(nets) - 1) / 2)) for index in range(len(nets))]
+    for order in itertools.permutations(levels):
+        paths = {}
+        for net, level in zip(nets, order):
+            a, b = core.links[net], logic.links[net]
+            paths[net] = [(a - 0.165, level - 0.165, a + 0.165, high), (min(a, b) - 0.165, level - 0.165,
+                                                                         max(a, b) + 0.165, level + 0.165),
+                          (b - 0.165, low, b + 0.165, level + 0.165)]
+        if all(not (p[0] < q[2] + 0.295 and q[0] < p[2] + 0.295 and p[1] < q[3] + 0.295 and q[1] < p[3] + 0.295)
+               for one, two in itertools.combinations(nets, 2) for p in paths[one] for q in paths[two]):
+            return paths
+    raise SystemExit("sense_amp layout: the links between the bands cross in every order")
+
+
 def build(path):
     global cell
     check_counts()
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     top = library.new_cell("sense_amp")
     trim_cell = library.new_cell("sense_amp_trim")
+    logic_cell = library.new_cell("sense_amp_logic")
 
-    amplifier = Amplifier()
-    trim = Trim(snap(amplifier.top + 1.2))
-    spine_x = snap(min(amplifier.x0 - SPINE_CLEAR, trim.bottom_pair_x() - ISOLATION - 0.25, trim.xs[0] - 0.6))
-    riser_x = amplifier.risers["integrate_p"]
-    if abs(riser_x + amplifier.risers["integrate_n"]) > 0.001:
+    core, logic = Band(INPUTS, NODES), Band(LATCH)
+    core.x0 = logic.x0 = min(core.x0, logic.x0)
+    core.x1 = logic.x1 = max(core.x1, logic.x1)
+    trim = Trim(snap(core.top + 1.2))
+    spine_x = snap(min(core.x0 - SPINE_CLEAR, logic.x0 - SPINE_CLEAR, trim.bottom_pair_x() - ISOLATION - 0.25,
+                       trim.xs[0] - 0.6))
+    riser_x = core.risers["integrate_p"]
+    if abs(riser_x + core.risers["integrate_n"]) > 0.001:
         raise SystemExit("sense_amp layout: the node risers are not mirror images")
     cell = trim_cell
     trim.draw(spine_x, riser_x)
+    cell = logic_cell
+    logic.draw(spine_x)
     cell = top
-    amplifier.draw(spine_x, trim.riser_top())
+    core.draw(spine_x, trim.riser_top())
 
-    # VDD: the amplifier's rail up the axis to the well taps of both switch rows
-    box(MET1, -0.15, amplifier.vdd_tap, 0.15, trim.level(NTAP + 0.34))
+    # VDD: the core's rail up the axis to the well taps of both switch rows
+    box(MET1, -0.15, core.vdd_tap, 0.15, trim.level(NTAP + 0.34))
+
+    # VDD: the logic band's rail, at the bottom, to the core's on met2 beyond the right end of both bands
+    x = snap(max(core.x1, logic.x1) + 0.3)
+    rail = snap(LOGIC_ORIGIN - logic.vdd_tap - 0.17)
+    box(MET1, core.x1 - 0.2, core.vdd_tap, x + 0.18, core.vdd_tap + 0.34)
+    box(MET1, logic.x1 - 0.2, rail - 0.17, x + 0.18, rail + 0.17)
+    via1(x, snap(core.vdd_tap + 0.17))
+    via1(x, rail)
+    box(MET2, x - 0.13, rail, x + 0.13, snap(core.vdd_tap + 0.17))
+
+    # links between the bands
+    for net, rectangles in link_routes(core, logic).items():
+        for rectangle in rectangles:
+            box(MET3, *rectangle)
 
     top.add(gdstk.Reference(trim_cell))
     top.add(gdstk.Reference(trim_cell, rotation=math.pi, x_reflection=True))
+    top.add(gdstk.Reference(logic_cell, origin=(0, LOGIC_ORIGIN), x_reflection=True))
     top.flatten()
     library.remove(trim_cell)
-    places = amplifier.places()
+    library.remove(logic_cell)
+    places = core.places()
+    for net, (x, y) in logic.places().items():
+        places.setdefault(net, (x, snap(LOGIC_ORIGIN - y)))
 
     # port labels on met1
     for name in PORTS:
