@@ -118,17 +118,25 @@ LATCH = {
     ],
     "axis": ("latch_pp",),
     "half": [
-        (["^integrate_p", ["sense_pn"]], [RISER, ["sense_pp"]]),
-        (["^sense_pb", ["set_na", "set_nb"]], [RISER, ["set_pa", "set_pb"]]),
+        (["^sense_pb", ["sense_pn"], "^integrate_p"], ["^sense_pb", ["sense_pp"], "^latch_p"]),
         (["^SE", ["se_inv_n"]], [RISER, ["se_inv_p"]]),
+    ],
+    "stacks": (("latches", ("latch_p", "latch_n")), ("clear", ("se_b",))),
+}
+LOGIC = {
+    "centre": [
         ([["dec_na", "dec_nb"]], [["dec_pa", "dec_pb"]]),
         ([["decb_nb", "decb_na"]], [["decb_pb", "decb_pa"]]),
         ([["out_na", "out_nb"]], [["out_pa", "out_pb"]]),
         ([["outb_nb", "outb_na"]], [["outb_pb", "outb_pa"]]),
     ],
-    "stacks": (("latches", ("latch_p", "latch_n")), ("clear", ("se_b",))),
+    "axis": (),
+    "half": [
+        ([2 * RISER, ["set_na", "set_nb"]], ["^sense_pb", "^latch_p", ["set_pa", "set_pb"]]),
+    ],
+    "stacks": (("latch_p", ("latch_p",)), ("latch_n", ("latch_n",))),
 }
-BANDS = (INPUTS, LATCH)
+BANDS = (INPUTS, LATCH, LOGIC)
 TWINS = {
     "input_p": "input_n", "reset_ip": "reset_in", "detect_p": "detect_n", "latch_pp": "latch_pn",
     "latch_np": "latch_nn", "latch_nn": "latch_np", "clear_p": "clear_n", "sense_pn": "sense_nn",
@@ -143,9 +151,6 @@ UNCONTACTED = {"dec_mid", "decb_mid", "set_mid", "clear_mid", "out_mid", "outb_m
 # Each integration node rises on met3 from its reset drain past the amplifier's well tap, then on met2 under the
 # ring into its trim plate
 NODES = ("integrate_p", "integrate_n")
-
-# The logic band is drawn upright and then mirrored about y = 0.17, so that its substrate tap lands on the core's
-LOGIC_ORIGIN = 0.34
 
 # The inputs float while the amplifier fires, so they take adjacent tracks between two VSS shields and no
 # switching net runs beside either of them. The latch nodes get shields too, and so does se_b, which falls as
@@ -454,10 +459,10 @@ def place_band(band):
     total = sum(widths) + STRIP_GAP * (len(widths) - 1)
     cursor = -total / 2
     for rows, width in zip(centre, widths):
-        for row in rows:
+        for row, side in zip(rows, "np"):
             placed, found = place_row(row, cursor + (width - row_width(row)) / 2)
             strips.extend(placed)
-            risers.update(found)
+            risers.update({(net, side): x for net, x in found.items()})
         cursor += width + STRIP_GAP
     for strip in strips:
         if any(token in band["axis"] for token in strip.tokens) and abs(2 * strip.x0 + strip.width) > 0.011:
@@ -466,7 +471,7 @@ def place_band(band):
     for slot in band["half"]:
         rows = slot_strips(slot)
         width = max(row_width(row) for row in rows)
-        for row in rows:
+        for row, side in zip(rows, "np"):
             placed, found = place_row(row, -inner - width)
             for strip in placed:
                 strips.append(strip)
@@ -474,9 +479,9 @@ def place_band(band):
                     tokens, nets = mirrored(strip.tokens, strip.nets)
                     strips.append(Strip(tokens, nets, snap(-strip.x0 - strip.width)))
             for net, x in found.items():
-                risers[net] = x
+                risers[net, side] = x
                 if NET_TWINS.get(net, net) != net:
-                    risers[NET_TWINS[net]] = -x
+                    risers[NET_TWINS[net], side] = -x
         inner += width + STRIP_GAP
     for strip in strips:
         check_strip(strip)
@@ -575,8 +580,8 @@ class Band:
             for index, (x, token) in enumerate(strip.gates):
                 self.features.append((strip.gate_net(token, index), snap(strip.x0 + x + gate_shift(strip, index)),
                                       strip.row, "poly"))
-        for net, x in self.links.items():
-            self.features.append((net, x, "n", "metal"))
+        for (net, side), x in self.links.items():
+            self.features.append((net, x, side, "metal"))
 
         # a gate tied to VDD reaches the PMOS row's nearest VDD contact through a track of its own
         gates = [x for net, x, side, layer in self.features if net == "VDD" and side == "n"]
@@ -604,7 +609,7 @@ class Band:
         self.p_bottom = snap(max(self.levels.values()) + 0.8)
         self.vdd_tap = snap(self.p_bottom + max(strip.w for strip in self.strips if strip.row == "p") + 0.3)
         self.top = snap(self.vdd_tap + 0.34 + 0.4)
-        self.link_y = snap(self.n_top + 0.3)
+        self.link_y = {"n": snap(self.n_top + 0.3), "p": snap(self.p_bottom - 0.3)}
 
         # each node rises from its reset drain
         self.risers = {}
@@ -642,10 +647,10 @@ class Band:
                 box(POLY, x - 0.075, self.levels[net], x + 0.075, start)
                 landings.setdefault((net, "poly"), []).append(x)
 
-        # links to the other band: met2 from the track down to a via2 above the NMOS row
-        for net, x in self.links.items():
-            box(MET2, x - 0.14, self.link_y, x + 0.14, self.levels[net])
-            via2(x, self.link_y)
+        # links to the next band: met2 from the track to a via2 beside the row on that side
+        for (net, side), x in self.links.items():
+            box(MET2, x - 0.14, self.link_y[side], x + 0.14, self.levels[net])
+            via2(x, self.link_y[side])
             landings.setdefault((net, "metal"), []).append(x)
 
         # land the stubs on their tracks; stubs of one net that come close share a contact
@@ -691,6 +696,9 @@ class Band:
         box(MET1, spine_x - 0.16, 0.0, -spine_x + 0.16, 0.34)
         for x in (spine_x, -spine_x):
             via1(x, 0.17)
+
+    def global_y(self, y):
+        return snap(self.origin - y if self.flip else self.origin + y)
 
     def places(self):
         """A point on each port's metal."""
@@ -788,19 +796,19 @@ class Trim:
                     box(MET4, x + 1.305, jog, x + 1.77, jog + 0.3)
                     box(MET4, x + 1.44, jog, x + 1.77, end)
 
-        # node vias in the gap between the rows, one beside each column
+        # places for the node via in the gap between the rows, one beside each column
         self.node_vias = {}
         for column in range(1, self.columns - 1):
-            x = snap(self.lanes(column)[0] + 0.45)
-            y = snap(self.ys[1] + UNIT_SIDE + RING_TIE)
-            via2(x, y)
-            box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-            self.node_vias[column] = (x, y)
+            self.node_vias[column] = (snap(self.lanes(column)[0] + 0.45), snap(self.ys[1] + UNIT_SIDE + RING_TIE))
 
     def draw_riser(self, riser_x):
-        """Node riser from the amplifier: met2 under the ring into the nearest column's node via."""
+        """Node riser from the amplifier: met2 under the ring into the node via of the nearest column, which is
+        the plate's only via."""
         column = min(self.node_vias, key=lambda key: abs(self.node_vias[key][0] - riser_x))
+        self.tap = column
         x, y = self.node_vias[column]
+        via2(x, y)
+        box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
         low = self.riser_top()
         box(MET2, min(x, riser_x) - 0.1, low - 0.1, max(x, riser_x) + 0.1, low + 0.1)
         box(MET2, x - 0.1, low - 0.1, x + 0.1, y)
@@ -841,8 +849,10 @@ class Trim:
                 mcon(x, p_contact)
                 via1(x, p_contact, upright=True)
 
-            # node on met2 from the via between the rows, under the ring, up to the followers' shared source
-            box(MET2, middle - 0.1, self.node_vias[column][1], middle + 0.1, p_contact)
+            # node on met2 from the plate's via, under the ring, up to the followers' shared source; the other
+            # columns take it from a rail below the PMOS contacts, so that only one tap crosses the ring
+            rail = self.level(0.69)
+            box(MET2, middle - 0.1, self.node_vias[column][1] if column == self.tap else rail, middle + 0.1, p_contact)
             mcon(middle, p_contact)
             via1(middle, p_contact, upright=True)
 
@@ -865,6 +875,9 @@ class Trim:
             box(LI, lower - 0.085, p_contact, lower + shift + 0.085, n_contact)
             box(LI, middle + shift - 0.085, n_contact, middle + shift + 0.085, vss + 0.1)
             mcon(middle + shift, vss)
+
+        middles = [snap(self.lanes(column)[0] + 0.45) for column in range(1, self.columns - 1)]
+        box(MET2, min(middles) - 0.1, self.level(0.69), max(middles) + 0.1, self.level(0.88))
 
         # gate columns up to their rails, with a jog between the rows where a switch sits off its follower;
         # neighbours on one rail share a contact
@@ -1004,20 +1017,25 @@ class Trim:
             raise SystemExit("sense_amp layout: every plate of bits 1 to 4 needs one follower and one switch")
 
 
-def link_routes(core, logic):
-    """Met3 paths of the nets that pass between the bands: down from the core's via, across at a level of
-    their own and down to the latch band's via. The levels are tried in every order until no two paths of
-    different nets come closer than the met3 spacing."""
-    nets = sorted(core.links)
-    if sorted(logic.links) != nets:
-        raise SystemExit(f"sense_amp layout: the bands link {nets} and {sorted(logic.links)}")
-    high, low = core.link_y, snap(LOGIC_ORIGIN - logic.link_y)
+def link_routes(upper, lower):
+    """Met3 paths of the nets that pass from one band to the next below it: down from the upper band's via, across
+    at a level of their own and down to the lower band's via. The levels are tried in every order until no two
+    paths of different nets come closer than the met3 spacing."""
+    up, down = ("p" if upper.flip else "n"), ("n" if lower.flip else "p")
+    ends = {net: [x] for (net, side), x in upper.links.items() if side == up}
+    for (net, side), x in lower.links.items():
+        if side == down:
+            ends.setdefault(net, []).append(x)
+    if any(len(xs) != 2 for xs in ends.values()):
+        raise SystemExit(f"sense_amp layout: links {ends} between two bands do not pair up")
+    nets = sorted(ends)
+    high, low = upper.global_y(upper.link_y[up]), lower.global_y(lower.link_y[down])
     middle = (high + low) / 2
     levels = [snap(middle + 0.63 * (index - (len(nets) - 1) / 2)) for index in range(len(nets))]
     for order in itertools.permutations(levels):
         paths = {}
         for net, level in zip(nets, order):
-            a, b = core.links[net], logic.links[net]
+            a, b = ends[net]
             paths[net] = [(a - 0.165, level - 0.165, a + 0.165, high), (min(a, b) - 0.165, level - 0.165,
                                                                          max(a, b) + 0.165, level + 0.165),
                           (b - 0.165, low, b + 0.165, level + 0.165)]
@@ -1033,50 +1051,67 @@ def build(path):
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     top = library.new_cell("sense_amp")
     trim_cell = library.new_cell("sense_amp_trim")
-    logic_cell = library.new_cell("sense_amp_logic")
 
-    core, logic = Band(INPUTS, NODES), Band(LATCH)
-    core.x0 = logic.x0 = min(core.x0, logic.x0)
-    core.x1 = logic.x1 = max(core.x1, logic.x1)
+    # bands from the top down; each shares its substrate or well tap with the next
+    bands = [Band(BANDS[0], NODES)] + [Band(band) for band in BANDS[1:]]
+    for band in bands:
+        band.x0, band.x1 = min(band.x0 for band in bands), max(band.x1 for band in bands)
+    bands[0].origin, bands[0].flip = 0.0, False
+    for upper, lower in zip(bands, bands[1:]):
+        lower.flip = not upper.flip
+        if lower.flip:
+            lower.origin = snap(upper.origin + 0.34)
+        else:
+            lower.origin = snap(upper.global_y(upper.vdd_tap + 0.34) - lower.vdd_tap)
+    core = bands[0]
+    bottom = min(band.origin for band in bands)
+
     trim = Trim(snap(core.top + 1.2))
-    spine_x = snap(min(core.x0 - SPINE_CLEAR, logic.x0 - SPINE_CLEAR, trim.bottom_pair_x() - ISOLATION - 0.25,
-                       trim.xs[0] - 0.6))
+    spine_x = snap(min(core.x0 - SPINE_CLEAR, trim.bottom_pair_x() - ISOLATION - 0.25, trim.xs[0] - 0.6))
     riser_x = core.risers["integrate_p"]
     if abs(riser_x + core.risers["integrate_n"]) > 0.001:
         raise SystemExit("sense_amp layout: the node risers are not mirror images")
     cell = trim_cell
     trim.draw(spine_x, riser_x)
-    cell = logic_cell
-    logic.draw(spine_x)
+    for index, band in enumerate(bands):
+        cell = library.new_cell(f"sense_amp_band{index}")
+        band.draw(spine_x, trim.riser_top() if index == 0 else None)
+        top.add(gdstk.Reference(cell, origin=(0, band.origin), x_reflection=band.flip))
     cell = top
-    core.draw(spine_x, trim.riser_top())
 
     # VDD: the core's rail up the axis to the well taps of both switch rows
     box(MET1, -0.15, core.vdd_tap, 0.15, trim.level(NTAP + 0.34))
 
-    # VDD: the logic band's rail, at the bottom, to the core's on met2 beyond the right end of both bands
-    x = snap(max(core.x1, logic.x1) + 0.3)
-    rail = snap(LOGIC_ORIGIN - logic.vdd_tap - 0.17)
-    box(MET1, core.x1 - 0.2, core.vdd_tap, x + 0.18, core.vdd_tap + 0.34)
-    box(MET1, logic.x1 - 0.2, rail - 0.17, x + 0.18, rail + 0.17)
-    via1(x, snap(core.vdd_tap + 0.17))
-    via1(x, rail)
-    box(MET2, x - 0.13, rail, x + 0.13, snap(core.vdd_tap + 0.17))
+    # VDD: the well taps of the bands below to the core's, on met2 beyond the right end of the bands
+    x = snap(core.x1 + 0.3)
+    if x + 0.5 > -spine_x:
+        raise SystemExit("sense_amp layout: the VDD link is too close to the spine")
+    rails = sorted({snap(band.global_y(band.vdd_tap + 0.17)) for band in bands})
+    for rail in rails:
+        box(MET1, core.x1 - 0.2, rail - 0.17, x + 0.18, rail + 0.17)
+        via1(x, rail)
+    box(MET2, x - 0.13, rails[0], x + 0.13, rails[-1])
+
+    # VSS: the spine down to the lowest substrate tap
+    for x in (spine_x, -spine_x):
+        box(MET2, x - 0.13, bottom, x + 0.13, 0.34)
 
     # links between the bands
-    for net, rectangles in link_routes(core, logic).items():
-        for rectangle in rectangles:
-            box(MET3, *rectangle)
+    for upper, lower in zip(bands, bands[1:]):
+        for net, rectangles in link_routes(upper, lower).items():
+            for rectangle in rectangles:
+                box(MET3, *rectangle)
 
     top.add(gdstk.Reference(trim_cell))
     top.add(gdstk.Reference(trim_cell, rotation=math.pi, x_reflection=True))
-    top.add(gdstk.Reference(logic_cell, origin=(0, LOGIC_ORIGIN), x_reflection=True))
     top.flatten()
-    library.remove(trim_cell)
-    library.remove(logic_cell)
-    places = core.places()
-    for net, (x, y) in logic.places().items():
-        places.setdefault(net, (x, snap(LOGIC_ORIGIN - y)))
+    for other in list(library.cells):
+        if other is not top:
+            library.remove(other)
+    places = {}
+    for band in bands:
+        for net, (x, y) in band.places().items():
+            places.setdefault(net, (x, band.global_y(y)))
 
     # port labels on met1
     for name in PORTS:
