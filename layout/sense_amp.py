@@ -96,13 +96,13 @@ UNIT_COUNT = {"0t": 1, "1": 1, "2": 2, "3": 4, "4": 8}
 # "axis" must come out centred on the axis. HALF is the INP half from the axis outward, each slot a gate whose
 # NMOS and PMOS strips start at one x, as in a standard cell, and the INN half is its mirror image with every
 # device and net replaced by its twin. A device without a twin is drawn on the INP half only. The stacks name
-# the nets that lie between VSS shields.
+# the nets that lie between VSS shields, with VSS for a shield inside a stack.
 RISER = 0.65
 INPUTS = {
     "centre": [
-        ([0.08, "^SE", "^sense_pb", ["tail", "stop_p", "stop_n"], "^integrate_p",
+        (["^SE", "^sense_pb", ["tail", "stop_p", "stop_n"], ["limit"], "^integrate_p",
           ["dummy", "input_p", "input_p", "input_n", "input_n", "input_p", "input_p", "input_n", "input_n", "dummy"],
-          "^integrate_n", ["limit"], "^sense_nb", 1.3],
+          "^integrate_n", "^sense_nb", 4.0],
          [["reset_ip"], 8.5, ["~", "reset_ip"]]),
     ],
     "axis": ("input_p",),
@@ -118,10 +118,11 @@ LATCH = {
     ],
     "axis": ("latch_pp",),
     "half": [
-        (["^sense_pb", ["sense_pn"], "^integrate_p"], ["^sense_pb", ["sense_pp"], "^latch_p"]),
+        (["^sense_pb", ["sense_pn"], "^integrate_p"], [RISER, ["sense_pp"], "^sense_pb", "^latch_p"]),
         (["^SE", ["se_inv_n"]], [RISER, ["se_inv_p"]]),
     ],
-    "stacks": (("latches", ("latch_p", "latch_n")), ("clear", ("se_b",))),
+    "stacks": (("latches", ("latch_p", "latch_n", "VSS", "se_b")),),
+    "first": ("latch_p", "latch_n"),
 }
 LOGIC = {
     "centre": [
@@ -598,9 +599,12 @@ class Band:
         for name, nets in band["stacks"]:
             xs = [x for net, x, side, layer in self.features if net in nets]
             tie = min(vss, key=lambda x: abs(x - (min(xs) + max(xs)) / 2))
-            stack = (f"VSS:{name}_below",) + nets + (f"VSS:{name}_above",)
+            stack = (f"VSS:{name}_below",) + tuple(f"VSS:{name}_{index}" if net == "VSS" else net
+                                                  for index, net in enumerate(nets)) + (f"VSS:{name}_above",)
             self.stacks.append((stack, (min(xs + [tie]), max(xs + [tie]))))
-            self.shield_of[stack[0]] = self.shield_of[stack[-1]] = tie
+            for net in stack:
+                if net.startswith("VSS:"):
+                    self.shield_of[net] = tie
         shields = [(net, x, "n", "metal") for net, x in self.shield_of.items()]
         self.tracks = pack_tracks(self.features + shields, self.stacks, band.get("first", ()))
         self.n_top = snap(0.64 + max(strip.w for strip in self.strips if strip.row == "n"))
