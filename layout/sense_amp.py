@@ -118,7 +118,8 @@ LATCH = {
     ],
     "axis": ("latch_pp",),
     "half": [
-        (["^sense_pb", ["sense_pn"], "^integrate_p"], [RISER, ["sense_pp"], "^sense_pb", "^latch_p"]),
+        (["^sense_pb", ["sense_pn"], "^integrate_p"], [RISER, ["sense_pp"], "^sense_pb"]),
+        ([["set_na", "set_nb"]], [["set_pa", "set_pb"], "^set_b"]),
         (["^SE", ["se_inv_n"]], [RISER, ["se_inv_p"]]),
     ],
     "stacks": (("latches", ("latch_p", "latch_n", "VSS", "se_b")),),
@@ -133,9 +134,9 @@ LOGIC = {
     ],
     "axis": (),
     "half": [
-        ([2 * RISER, ["set_na", "set_nb"]], ["^sense_pb", "^latch_p", ["set_pa", "set_pb"]]),
+        ([], ["^set_b", "^sense_pb"]),
     ],
-    "stacks": (("latch_p", ("latch_p",)), ("latch_n", ("latch_n",))),
+    "stacks": (),
 }
 BANDS = (INPUTS, LATCH, LOGIC)
 TWINS = {
