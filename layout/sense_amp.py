@@ -118,8 +118,8 @@ LATCH = {
     ],
     "axis": ("latch_pp",),
     "half": [
-        (["^sense_pb", ["sense_pn"], "^integrate_p"], [RISER, ["sense_pp"], "^sense_pb"]),
-        ([["set_na", "set_nb"]], [["set_pa", "set_pb"], "^set_b"]),
+        (["^sense_pb", ["sense_pn"], "^integrate_p"], ["^sense_pb", ["sense_pp"], RISER]),
+        ([RISER, ["set_na", "set_nb"]], ["^set_b", ["set_pa", "set_pb"]]),
         (["^SE", ["se_inv_n"]], [RISER, ["se_inv_p"]]),
     ],
     "stacks": (("latches", ("latch_p", "latch_n", "VSS", "se_b")),),
