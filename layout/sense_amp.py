@@ -100,9 +100,9 @@ UNIT_COUNT = {"0t": 1, "1": 1, "2": 2, "3": 4, "4": 8}
 RISER = 0.65
 INPUTS = {
     "centre": [
-        (["^SE", "^sense_pb", ["tail", "stop_p", "stop_n"], ["limit"], "^integrate_p",
+        ([0.38, "^SE", "^sense_pb", ["tail", "stop_p"], "^integrate_p",
           ["dummy", "input_p", "input_p", "input_n", "input_n", "input_p", "input_p", "input_n", "input_n", "dummy"],
-          "^integrate_n", "^sense_nb", 4.0],
+          "^integrate_n", ["stop_n"], ["limit"], "^sense_nb"],
          [["reset_ip"], 8.5, ["~", "reset_ip"]]),
     ],
     "axis": ("input_p",),
@@ -148,7 +148,7 @@ TWINS = {
 for name in AMPLIFIER:
     if name.startswith(("dec", "out")):
         TWINS[name] = None
-UNCONTACTED = {"dec_mid", "decb_mid", "set_mid", "clear_mid", "out_mid", "outb_mid", "switch_bottom", "stop_mid"}
+UNCONTACTED = {"dec_mid", "decb_mid", "set_mid", "clear_mid", "out_mid", "outb_mid", "switch_bottom"}
 
 # Each integration node rises on met3 from its reset drain past the amplifier's well tap, then on met2 under the
 # ring into its trim plate
