@@ -86,17 +86,21 @@ RING_TIE = 0.42           # dummy tie via3 from its dummy's edge
 ARRAY = ["0t 4 3 4 2 4 3 4", "1 4 3 4 2 4 3 4"]
 UNIT_COUNT = {"0t": 1, "1": 1, "2": 2, "3": 4, "4": 8}
 
-# Amplifier bands, each an NMOS row under a PMOS row with its own channel of met1 tracks between them. The
-# input band holds the input pair, the tail and the reset devices under the trim arrays. The latch band below it
-# is drawn upside down, so that the two share one substrate tap, and it holds the detectors, the latch, the
-# sense inverters and the logic, so that the latch nodes stay inside it.
+# Amplifier bands from the top down, each an NMOS row and a PMOS row with a channel of met1 tracks between them.
+# The input band holds the input pair, the tail stack and the reset devices, under the trim arrays. The latch
+# band below it is drawn upside down, so that the two share one substrate tap, and it holds the detectors, the
+# latch, the sense inverters, the read gates and the SE inverter, so that the latch nodes never leave it. The
+# logic band at the bottom shares the latch band's well tap and holds the decision and output latches.
 # In a slot a number is extra space in um before the next strip, and "^net" is a met3 link that carries the
-# net to the other band. CENTRE is drawn as written, across the axis, and a strip that starts with "~" is the
+# net to the next band. CENTRE is drawn as written, across the axis, and a strip that starts with "~" is the
 # mirror image of the strip written after it, with every device replaced by its twin; the strips listed in
 # "axis" must come out centred on the axis. HALF is the INP half from the axis outward, each slot a gate whose
 # NMOS and PMOS strips start at one x, as in a standard cell, and the INN half is its mirror image with every
-# device and net replaced by its twin. A device without a twin is drawn on the INP half only. The stacks name
-# the nets that lie between VSS shields, with VSS for a shield inside a stack.
+# device and net replaced by its twin. A device without a twin is drawn on the INP half only.
+# The stacks name the nets that lie between VSS shields, with VSS for a shield inside a stack, and "first" names
+# the nets that take the lowest tracks.
+# The inputs float while the amplifier fires, so they lie between two shields. The latch nodes and se_b, which
+# falls as SE rises, are shielded too, so that no switching net runs beside one node of a pair and not the other.
 RISER = 0.65
 INPUTS = {
     "centre": [
@@ -154,9 +158,6 @@ UNCONTACTED = {"dec_mid", "decb_mid", "set_mid", "clear_mid", "out_mid", "outb_m
 # ring into its trim plate
 NODES = ("integrate_p", "integrate_n")
 
-# The inputs float while the amplifier fires, so they take adjacent tracks between two VSS shields and no
-# switching net runs beside either of them. The latch nodes get shields too, and so does se_b, which falls as
-# SE rises, so that no switching net runs beside one node of a pair and not the other.
 PORTS = ["INP", "INN", "SE", "RD"] + [f"TP{bit}" for bit in range(5)] + [f"TN{bit}" for bit in range(5)] \
     + ["OUT", "DEC", "VDD", "VSS"]
 
@@ -1041,9 +1042,9 @@ def link_routes(upper, lower):
         paths = {}
         for net, level in zip(nets, order):
             a, b = ends[net]
-            paths[net] = [(a - 0.165, level - 0.165, a + 0.165, high), (min(a, b) - 0.165, level - 0.165,
-                                                                         max(a, b) + 0.165, level + 0.165),
-                          (b - 0.165, low, b + 0.165, level + 0.165)]
+            paths[net] = [(a - 0.165, min(level, high) - 0.165, a + 0.165, max(level, high) + 0.165),
+                          (min(a, b) - 0.165, level - 0.165, max(a, b) + 0.165, level + 0.165),
+                          (b - 0.165, min(level, low) - 0.165, b + 0.165, max(level, low) + 0.165)]
         if all(not (p[0] < q[2] + 0.295 and q[0] < p[2] + 0.295 and p[1] < q[3] + 0.295 and q[1] < p[3] + 0.295)
                for one, two in itertools.combinations(nets, 2) for p in paths[one] for q in paths[two]):
             return paths
