@@ -119,22 +119,43 @@ schematic. You build the GDS and its figure, check the cell and extract it with:
     signoff run signoff/sense_amp.toml --only lvs,drc,pex
     signoff extract signoff/sense_amp.toml sense_amp
 
-The amplifier is one NMOS row under a PMOS row that faces it, wired in a single
-channel of met1 tracks between the two. Contacts reach the tracks on met2 stubs
-and gates reach them on poly. The input pair is one interdigitated strip on the
-axis (A A B B A A B B with a dummy at each end), under the detect and latch PMOS
-strips. Each half holds one finger of each NMOS latch device in the same order,
-so that pair is interdigitated across the axis. The INN half is the mirror image of the
-INP half, except that both NAND latches that drive DEC and OUT stand on the INP
-half, which keeps their nets off the far half. Tracks are packed from the NMOS
-row up, and at each level the nets reached from the NMOS row alone go first and
-those reached from the PMOS row alone go last.
+The amplifier is drawn in three bands under the two trim arrays. Each band is an
+NMOS row and a PMOS row that face each other across a channel of met1 tracks, so
+a net that stays in one band is wired in that band's channel only. Contacts reach
+the tracks on met2 stubs and gates reach them on poly. A net that passes to the
+next band leaves its track on a met3 link, which runs down at the net's own x,
+across at a level of its own and down to the track in the other band.
 
-Three groups of tracks lie between VSS shields: the inputs, which float while
-the amplifier fires, the two latch nodes, and se_b on its own, which falls as SE
-rises. A net that runs beside one node of a pair and not the other shifts the
-offset. Before the latch nodes and se_b were shielded, the offset bench on the
-extracted amplifier gave 12.1 mV of untrimmed offset at tt and 18.5 mV at ff_hot.
+| Band | Rows | Devices |
+|---|---|---|
+| Input, under the trim arrays | NMOS below the PMOS | input pair, tail and stop devices, limit device, reset devices |
+| Latch, drawn upside down | NMOS above the PMOS | latch NMOS pairs and clear devices, detectors, latch PMOS pair, sense inverters, read NAND gates, SE inverter |
+| Logic, at the bottom | NMOS below the PMOS | the NAND latches that drive DEC and OUT |
+
+The input and latch bands share one substrate tap, and the latch and logic bands
+share one well tap. That well tap reaches the input band's on met2 beyond the
+right end of the bands, and the VSS spine runs down to the logic band's
+substrate tap.
+
+In the input band the input pair is one interdigitated strip on the axis
+(A A B B A A B B with a dummy at each end). The tail switch and stop_p stand to
+its left and stop_n and the limit device to its right, so that sense_pb and
+sense_nb each reach their stop device on their own side, and stop_mid crosses
+between them on a track. The integration nodes
+take the two lowest tracks, next to the pair's drains, and the inputs lie above
+them between two VSS shields. Each integration node rises on met3 from its reset
+drain to its trim array and reaches its detector in the latch band by a link.
+
+The latch band holds everything that touches a latch node, so latch_p and
+latch_n never leave it. Its NMOS row has two strips that meet at the axis, each
+with a clear device, one finger of each latch NMOS and a dummy, so the latch pair
+is interdigitated across the axis. Above them the PMOS row holds detect_p, the
+latch PMOS pair between dummies, and detect_n. Each side's sense inverter and
+read NAND gate stand next to this core, and the SE inverter stands on the INP
+side only. The latch nodes take the lowest tracks, between VSS shields, and se_b
+lies above them with a VSS shield on either side. The logic band holds only the
+two NAND latches, on the axis, and sense_pb, sense_nb, set_b and clear_b reach it
+by links.
 
 Each trim array holds 2 rows of 8 MIM units of 1.0 um at the least capm spacing
 on one met3 plate, which is the integration node. A ring of dummy units
@@ -142,24 +163,27 @@ surrounds it on a met3 plate of its own, and that plate and the top plate of
 every dummy are tied to VSS, so no dummy floats or loads the node. The ring keeps
 1.34 um (capm.11) from the node plate on every side. Each unit's top plate leaves
 on a met4 lane across the ring to its switch and follower in a row above the
-array. The node reaches the followers on met2 under the ring from a via beside
-each column, and it reaches the amplifier's reset drain on met2 under the ring
-and on met3 from there. The two series units of bit 0 sit on their own plate
-beside the switch row. The two arrays are mirror images about the axis.
+array. The node plate has one via2, in the column nearest the amplifier's riser.
+From there one met2 tap runs under the ring to the followers, whose shared
+sources are joined by a met2 rail below the PMOS contacts. The two series units
+of bit 0 sit on their own plate beside the switch row. The two arrays are mirror
+images about the axis.
 
 Every size and count is in the tables at the top of the script: `AMPLIFIER` and
 `TRIM` (kind, width, length, fingers and nets of each device), `UNIT_SIDE`,
 `UNIT_PITCH`, `RING_SIDE` and `RING_GAP`, `ARRAY` with `UNIT_COUNT` (the bit of
-each trim unit), and `CENTRE`, `HALF` and `TWINS` (the strips of each slot). The
-script stops with a message when the fingers or units that it draws differ from
-the device tables, when a strip does not chain, or when no track order exists.
+each trim unit), `INPUTS`, `LATCH` and `LOGIC` (the strips, links, shields and
+track order of each band), and `TWINS`. The script stops with a message when the
+fingers or units that it draws differ from the device tables, when a strip does
+not chain, when no track order exists, or when the links between two bands
+cannot be drawn without crossing.
 
 | Check or figure | Result |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and netgen | 152 devices and 18 ports match |
-| Area, `sense_amp.area_um2` | 1360.6 um2 (43.5 x 31.3 um) |
-| Wiring capacitance, `sense_amp.wiring_fF` | 226.2 fF |
+| Area, `sense_amp.area_um2` | 1668.6 um2 (43.5 x 38.4 um) |
+| Wiring capacitance, `sense_amp.wiring_fF` | 205.7 fF |
 | Planted fault, a trim unit without its top-plate via | caught by LVS |
 
 The wiring of the main nodes, in fF, from the extracted netlist
@@ -167,52 +191,61 @@ The wiring of the main nodes, in fF, from the extracted netlist
 
 | Node | Total | To VSS | To VDD | To trim top plates | To other nets |
 |---|---|---|---|---|---|
-| integrate_p | 19.6 | 8.2 | 1.5 | 5.8 | 4.1 |
-| integrate_n | 19.6 | 7.5 | 1.8 | 5.8 | 4.6 |
-| latch_p | 15.1 | 7.5 | 0.3 | 0 | 7.4 |
-| latch_n | 15.4 | 7.7 | 0.2 | 0 | 7.5 |
+| integrate_p | 18.4 | 6.5 | 1.8 | 6.3 | 3.7 |
+| integrate_n | 19.0 | 6.5 | 2.3 | 6.3 | 3.9 |
+| latch_p | 8.1 | 4.6 | 0.2 | 0 | 3.3 |
+| latch_n | 8.2 | 4.7 | 0.2 | 0 | 3.2 |
+
+About 13 fF of each integration node lies in the trim array. This was found by
+extracting the trim region alone with Magic in a scratch run. The rest is the
+node's tracks, its riser and its link to the detector. Each latch node carries
+1.4 fF to the other.
 
 The sense bench was run on the schematic (`signoff sim signoff/tatsensecal.toml
-sense --corner C`) and on the extracted amplifier, with a copy of that
-configuration whose `sense_amp` cell takes `layout = "build/layout/sense_amp.gds"`.
-On the extracted netlist the bench prints its figures and then stops, because its
-probe of the input pair names the schematic's device.
+sense --corner C`) and on the extracted amplifier, with a scratch copy of that
+configuration whose `sense_amp` cell takes `layout = "build/layout/sense_amp.gds"`
+(`--out build/signoff/ext_C`). On the extracted netlist the bench prints its
+figures and then stops, because its probe of the input pair names the
+schematic's device.
 
 | Corner | Netlist | SE to OUT | SE to DEC | Energy a firing | Sense errors |
 |---|---|---|---|---|---|
 | tt | schematic | 961 ps | 944 ps | 183 fJ | 0 |
-| tt | extracted | 2085 ps | 2094 ps | 435 fJ | 4 |
+| tt | extracted | 1768 ps | 1746 ps | 353 fJ | 0 |
 | ss_hot | schematic | 1623 ps | 1593 ps | 147 fJ | 0 |
-| ss_hot | extracted | no decision in the window | | 324 fJ | 14 |
+| ss_hot | extracted | no decision in the window | | 272 fJ | 12 |
 
-The offset bench (`signoff sim signoff/sense_amp.toml offset --corner C`) always
-simulates the extracted amplifier, with the column around it drawn from kit
-devices. It was run without samples:
+The schematic figures come from `build/signoff/sch_C` and the extracted ones from
+`build/signoff/ext_C`. At ss_hot the extracted amplifier leaves OUT unchanged in
+the window, and DEC moves only 2.95 ns after SE rises, once SE has fallen.
+
+The offset bench (`signoff sim signoff/sense_amp.toml offset --corner C --out
+build/signoff/off_C`) always simulates the extracted amplifier, with the column
+around it drawn from kit devices. It was run without samples:
 
 | Corner | Untrimmed offset | Residual offset | Largest trim step | Range beyond the offset |
 |---|---|---|---|---|
-| tt | 1.03 mV | 0.66 mV | 3.80 mV | 38.5 mV |
-| ff_hot | 2.72 mV | 0.28 mV | 3.85 mV | 20.1 mV |
+| tt | 0.47 mV | 0.47 mV | 4.15 mV | 41.5 mV |
+| ff_hot | 0.84 mV | 1.41 mV | 4.25 mV | 24.8 mV |
 | ss_hot | bench stops | | | |
 
-At ss_hot the offset bench stops with the decision latch at 0.18 V, between
+At ss_hot the offset bench stops with the decision latch at 1.28 V, between
 logic levels, because the extracted amplifier does not decide within the firing
-window there.
+window there. At tt and ff_hot the largest trim step stays below 6 mV and the
+range beyond the offset above 10 mV.
 
-The layout does not meet its targets yet. The wiring is 19.6 fF on each
-integration node against 6 fF, and about 15 fF on each latch node against 5 fF.
-The extracted amplifier is more than twice as slow as the schematic and takes
-2.4 times its energy at tt, against a limit of 25%, and it fails at ss_hot. The
-same bench at tt on the extracted netlist with its wiring capacitors removed
-gives 961 ps from SE to OUT, and with only the wiring of the integration and
-latch nodes kept it gives 1658 ps, so those four nodes cost about three fifths
-of the added delay and the nets of the decision gates the rest. Each latch node
-carries about 44 um of poly gate stubs through the channel and a track 22 um
-long.
-Most of the integration node's wiring lies in the trim array: the node plate
-itself, the eight met2 taps under the ring and the top-plate lanes that cross
-the plate. The targets need a floorplan in which the latch and decision gates
-are wired locally rather than through one channel shared by every net.
+The layout does not meet its speed targets yet. At tt the extracted amplifier
+takes 84% longer than the schematic from SE to OUT, against a limit of 25%, and
+1.9 times its energy, and at ss_hot it does not decide within the window. The
+latch nodes carry about 8 fF of wiring each, against 15 fF in the earlier draw
+with one shared channel, and the integration nodes about 19 fF. Scratch runs of
+the sense bench at tt on the draw of commit c7f437b (1832 ps from SE to OUT)
+show where the delay lies. With the latch nodes' wiring capacitors removed from
+its extracted netlist the bench gave 1471 ps, and with the integration nodes'
+removed it gave 1557 ps. Each latch node still reaches its PMOS gates (latch_pn
+or latch_pp, the sense inverter and the read gate) on poly across the latch
+band's channel of nine tracks, three of them VSS shields and one se_b. The
+wiring of the integration nodes is mostly in the trim arrays.
 
 The macro's configuration, `signoff/tatsensecal.toml`, still simulates the
 schematic of `sense_amp`. Its cell takes `layout = "build/layout/sense_amp.gds"`
