@@ -92,9 +92,9 @@ UNIT_COUNT = {"0t": 1, "1": 1, "2": 2, "3": 4, "4": 8}
 # latch, the sense inverters, the read gates and the SE inverter, so that the latch nodes never leave it. The
 # logic band at the bottom shares the latch band's well tap and holds the decision and output latches.
 # In a slot a number is extra space in um before the next strip, and "^net" is a met3 link that carries the
-# net to the next band. CENTRE is drawn as written, across the axis, and a strip that starts with "~" is the
+# net to the next band. "centre" is drawn as written, across the axis, and a strip that starts with "~" is the
 # mirror image of the strip written after it, with every device replaced by its twin; the strips listed in
-# "axis" must come out centred on the axis. HALF is the INP half from the axis outward, each slot a gate whose
+# "axis" must come out centred on the axis. "half" is the INP half from the axis outward, each slot a gate whose
 # NMOS and PMOS strips start at one x, as in a standard cell, and the INN half is its mirror image with every
 # device and net replaced by its twin. A device without a twin is drawn on the INP half only.
 # The stacks name the nets that lie between VSS shields, with VSS for a shield inside a stack, and "first" names
@@ -454,9 +454,9 @@ def row_width(strips):
 
 
 def place_band(band):
-    """Every strip and riser with its x: the centre slots across the axis, then the left half outward and its
+    """Every strip and link with its x: the centre slots across the axis, then the left half outward and its
     mirror image."""
-    strips, risers = [], {}
+    strips, links = [], {}
     centre = [slot_strips(slot) for slot in band["centre"]]
     widths = [max(row_width(n), row_width(p)) for n, p in centre]
     total = sum(widths) + STRIP_GAP * (len(widths) - 1)
@@ -465,7 +465,7 @@ def place_band(band):
         for row, side in zip(rows, "np"):
             placed, found = place_row(row, cursor + (width - row_width(row)) / 2)
             strips.extend(placed)
-            risers.update({(net, side): x for net, x in found.items()})
+            links.update({(net, side): x for net, x in found.items()})
         cursor += width + STRIP_GAP
     for strip in strips:
         if any(token in band["axis"] for token in strip.tokens) and abs(2 * strip.x0 + strip.width) > 0.011:
@@ -482,20 +482,20 @@ def place_band(band):
                     tokens, nets = mirrored(strip.tokens, strip.nets)
                     strips.append(Strip(tokens, nets, snap(-strip.x0 - strip.width)))
             for net, x in found.items():
-                risers[net, side] = x
+                links[net, side] = x
                 if NET_TWINS.get(net, net) != net:
-                    risers[NET_TWINS[net], side] = -x
+                    links[NET_TWINS[net], side] = -x
         inner += width + STRIP_GAP
     for strip in strips:
         check_strip(strip)
-    return strips, risers
+    return strips, links
 
 
 def place_row(row, x):
-    placed, risers = [], {}
+    placed, links = [], {}
     for strip in row:
         if isinstance(strip, str):
-            risers[strip[1:]] = snap(x + 0.05)
+            links[strip[1:]] = snap(x + 0.05)
             x += RISER
             continue
         if not isinstance(strip, Strip):
@@ -504,7 +504,7 @@ def place_row(row, x):
         strip.x0 = snap(x)
         x += strip.width + STRIP_GAP
         placed.append(strip)
-    return placed, risers
+    return placed, links
 
 
 def pack_tracks(features, stacks=(), first=()):
