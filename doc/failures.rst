@@ -319,7 +319,7 @@ from the plan and the step is judged directly.
 Extracted sense amplifier too slow for the firing window
 --------------------------------------------------------
 
-The sense amplifier has been drawn three times, and each extracted draw is
+The sense amplifier has been drawn four times, and each extracted draw is
 slower than the firing window allows at the slow corners.
 
 #. The first draw, for the first amplifier, put 17.6 fF of wiring on each
@@ -337,10 +337,20 @@ slower than the firing window allows at the slow corners.
    is 2085 ps at tt against 961 ps, and at ss_hot the amplifier does not
    decide within the 2.5 ns window (sense bench, extracted).
 
-The cause is the floorplan, in which every net shares one channel of about
-19 met1 tracks. Each latch node carries about 44 um of poly gate stubs and a
-22 um track, and most of the integration node's wiring lies in the trim
-array's node plate and its taps. With the wiring of the integration and latch
-nodes removed from the extracted netlist, SE to OUT at tt falls to 1658 ps,
-and with all wiring removed to 961 ps. The macro's benches therefore simulate
-the schematic of the amplifier until a floorplan with local wiring is drawn.
+#. The amplifier was split into three bands (input pair and tail, latch,
+   decision and output latches), each with its own rows and channel, so
+   that latch_p and latch_n never leave the latch band. The latch nodes
+   fell to 8.1 fF, the integration nodes stayed at 18.4 and 19.0 fF, and SE
+   to OUT at tt is 1768 ps against 961 ps. At ss_hot the amplifier still
+   makes no decision within the 2.5 ns window (sense bench, extracted).
+
+In the one-channel draws each latch node carried about 44 um of poly gate
+stubs and a 22 um track. About 13 fF of each integration node lies in the
+trim array itself (its node plate and taps), so the layout has little room
+to cut it. Removing wiring from the extracted netlist of the three-band draw
+shows about 40 ps of delay at tt for each fF on a latch node and about 15 ps
+for each fF on an integration node. Each latch node still reaches three PMOS
+gates on poly across a nine-track channel. Meeting the window at ss_hot needs
+either less wiring on those nodes (gate contacts beside the PMOS gates, fewer
+shield tracks) or an amplifier that tolerates it, and the macro's benches
+simulate the schematic of the amplifier until then.
