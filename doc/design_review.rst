@@ -3,8 +3,7 @@ Design review
 
 The plan of tatsensecal was reviewed before design by reading it against the
 specification and the kit's model files. A second reading of the plan added
-the cases S1 to S4, and a reading of the design as first built added the D
-cases, of which the table holds those that the sense amplifier covers. Each
+the cases S1 to S4. The cases of later readings follow in their own tables. Each
 finding is listed with its failing case, its severity, the fix taken and the
 test or run that covers it. A run named here is a bench of
 ``signoff/tatsensecal.toml`` unless the table says otherwise, and "pending"
@@ -58,8 +57,9 @@ means the item stands in ``signoff/pending``.
        node through its own PMOS, an on unit's plate sits at VSS. Codes
        change only while SE is low, a cycle before two firings; the offset
        bench runs every calibration trial that way.
-     - The probe of the plates after calibration and idle cycles is not
-       built (pending).
+     - plates bench at ff_hot and ss_hot, outside CI: every off plate
+       within 2 mV of vdd and every on plate within 0.04 mV of VSS after
+       calibration and after 64 idle cycles (crossings document)
    * - R5
      - The series least significant bit leaves a node that touches only
        capacitors, so the operating point is singular.
@@ -88,8 +88,8 @@ means the item stands in ``signoff/pending``.
        crossing runs.
      - snm bench, 50 samples at every corner with ``write_margin_mv``; fs at
        1.62 V and -40 C run once outside CI (worst of 50 samples: read SNM
-       435 mV, write margin 492 mV, schematic). The function bench at the
-       fs crossings is not run (pending).
+       435 mV, write margin 492 mV, schematic), and the snm and read
+       benches at every fs and sf crossing (crossings document)
    * - R9
      - Read energy leaves out the logic, and 42 free-running flip-flops cost
        about 2 pJ.
@@ -101,7 +101,7 @@ means the item stands in ``signoff/pending``.
      - Cell current of 60 to 150 uA swings the bitline past the window
        before SE.
      - serious
-     - Access device 0.42/2.0 (12 to 26 uA), replica timer.
+     - Access device 0.42/1.5 (0.42/2.0 at first), replica timer.
      - rows ``read_dv_dl_min`` at every corner and ``read_dv_dl_max`` at
        tt; the read bench also prints ``dv_bl_mv``
    * - R11
@@ -140,7 +140,8 @@ means the item stands in ``signoff/pending``.
      - Read access at ss_cold with the code at full scale.
      - minor
      - Access budgeted at full code.
-     - The forced full-code read at ss_cold is not run (pending).
+     - read bench at ss_cold with every code at full scale, outside CI
+       (crossings document)
    * - R17
      - CI time.
      - minor
@@ -152,7 +153,9 @@ means the item stands in ``signoff/pending``.
      - minor
      - The trim fault goes in the layout script and the model fault in the
        timer.
-     - The planted faults are not built (pending).
+     - ``tests/faults/trim_unit_via.patch`` (a trim unit without its via,
+       caught by LVS in ``signoff/sense_amp.toml``); the timer fault waits
+       for the model (pending)
    * - S1
      - With identical amplifiers, swapped TP/TN buses between amplifiers
        pass the whole-macro runs.
@@ -187,8 +190,12 @@ means the item stands in ``signoff/pending``.
        holds until the next; it reaches the logic through a kit buffer.
      - sense bench (DEC after every firing, RD high and low)
 
-The cases D4 to D8 below come from a review of the design as first built and
-from the read bench's waveforms at tt, ss_cold and ss_hot.
+The cases D1 to D8 come from a review of the design as first built and from
+the read bench's waveforms at tt, ss_cold and ss_hot. Every macro figure in
+this table comes from the schematic, because the macro's benches still
+simulate the schematic of the sense amplifier. Figures marked "extracted"
+come from the offset bench of ``signoff/sense_amp.toml`` on the amplifier
+drawn by ``layout/sense_amp.py``.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +206,52 @@ from the read bench's waveforms at tt, ss_cold and ss_hot.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - Read energy at tt: 4.15 pJ on the schematic with the logic left out,
+       near 5 pJ once the logic's flip-flops and the extracted trim plates
+       are counted, against 3 pJ.
+     - serious
+     - The macro is split into seven supply domains, and the read bench
+       measures each one from its own source. The largest items were cut
+       by changes of design: access devices of 0.42/1.5 in place of 0.42/2.0,
+       a replica row of two cells at an eighth of the row's load, a
+       precharge line for each mux position so that only the selected
+       column floats in a read, a wordline stopped from the replica
+       predecode, column selects closed after SE, and a new sense amplifier
+       whose tail stops once the latch decides and which has no base
+       capacitor. The read now takes 2.43 pJ at tt on the schematic, which
+       meets the 3 pJ row but not the 2.0 pJ budget that leaves room for
+       the logic. The extracted amplifiers are not yet in the macro's
+       benches (pending).
+     - row ``read_energy`` (read bench at tt, the largest of six reads) and
+       the budget row ``read_energy_budget`` (pending, with the breakdown
+       by domain)
+   * - D2
+     - The access clock's margin was measured against one flip-flop and a
+       buf_2 only. A clock-tree buffer and an output buffer add about
+       0.55 ns at ss_cold, so the old wordline rises first.
+     - serious
+     - The access clock is delayed by two long-channel delay elements. The
+       decoder bench puts a clkbuf_8 ahead of every reference flip-flop and
+       a buf_2 after each output, and the margin is 220 ps (ff_hot) to 416 ps at the five
+       corners (schematic).
+     - row ``access_margin`` (decoder bench) at the five corners; the
+       routed figure waits for the logic's flow (pending)
+   * - D3
+     - Trim step at high codes: only codes 0 to 3 and 15 to 16 were
+       measured, and the carries at 23/24 and 27/28 could pass 8 mV unseen.
+     - serious
+     - Every adjacent pair of both sides is measured. Every unit of bits 1
+       to 4 has its own switch and follower, so the load of an off unit
+       scales with the bit and the carries stay binary. The largest step is
+       4.3 mV (ss_cold, schematic), and 4.0 to 4.25 mV on the extracted
+       amplifier at tt, ff_hot and sf_hot. At ss_cold and ss_hot the
+       extracted amplifier does not decide within the firing window, so its
+       step is not measured there (pending).
+     - offset bench ``step_mv`` over 62 pairs at the five corners, runs
+       without samples, in ``signoff/tatsensecal.toml`` (schematic column
+       around the amplifier) and ``signoff/sense_amp.toml`` (extracted
+       amplifier alone)
    * - D4
      - Every checkerboard word is 0x0 or 0xF, so a swapped or reversed
        write-data, Q or column-select bus leaves every bench at zero errors.
@@ -206,11 +259,13 @@ from the read bench's waveforms at tt, ss_cold and ss_hot.
      - The read sequence writes 0x5, 0x1, 0x2 and 0x4 into the four columns
        of row 0 and 0x8 and 0xA into row 1, and reads them back. The bench
        counts bits read wrong and cells that differ from the words written.
-     - rows ``read_bit_errors`` and ``read_cell_errors`` at every corner;
-       ``tests/test_check_read.py`` (six swapped or reversed buses on an
-       ideal macro); one read bench run at tt with write-data bits 1 and 2
-       swapped in the core, outside CI (8 bit errors, 8 cell errors,
-       schematic)
+       The count of wordlines high at once and of Q changes before a read
+       are rows.
+     - rows ``read_bit_errors``, ``read_cell_errors``, ``read_q_hold`` and
+       ``wordlines_high`` at every corner; ``tests/test_check_read.py``
+       (six swapped or reversed buses on an ideal macro); one read bench
+       run at tt with write-data bits 1 and 2 swapped in the core, outside
+       CI, failed with 8 bit errors and 8 cell errors (schematic)
    * - D5
      - RST_N falls during an access while the reference flip-flop's output
        is low, so the wrapper's outputs freeze and the access repeats
@@ -220,54 +275,119 @@ from the read bench's waveforms at tt, ss_cold and ss_hot.
        low.
      - ``tests/logic/reset_release_tb.sv`` in Icarus, around the wrapper:
        RST_N low for three cycles from the middle of a read and of a write,
-       with the flip-flop's output high and low
+       with the flip-flop's output high and low; any unknown or frozen
+       output fails it
    * - D6
      - Sense-amplifier kickback drags the data lines and selected bitlines
-       down after SE, and lifts the data lines above the supply when SE
-       falls.
+       down after SE, and lifts the data lines to 2.10 V when SE falls.
      - serious
-     - Column read gates that close when SE fires, a smaller input pair and
-       a data-line precharge held on while the integration nodes reset. Not
-       built yet.
+     - The new amplifier has a 4.0/0.5 input pair in place of 8/0.3 and
+       stops its tail at the decision, so the integration nodes fall about
+       1 V instead of to VSS. The column selects close one gate after SE,
+       and the data-line precharge (1.68 um) turns on while the nodes
+       reset. The highest bitline or data line is 57.6 to 86.7 mV above vdd
+       over the five corners (ff_hot highest).
      - rows ``line_high`` and ``line_low`` (read bench, every bitline and
-       data line from the first access on) at every corner, pending;
-       energy breakdown by supply domain
+       data line from the first access on) at every corner; sense bench
+       ``dl_float_mv`` and ``dl_lift_mv``
    * - D7
      - The 12 half-selected columns of the accessed row swing over 1 V,
        because the wordline stays high until SE.
      - serious
-     - A lighter data-line load and a timer set for the smaller
-       differential. Not built yet.
-     - read bench ``half_selected_swing_mv``, printed beside the energy
+     - The wordline is stopped from the replica predecode, so it falls as
+       SE rises, and the timer is set for a differential of 40 to 120 mV.
+       The largest half-selected swing is 117 to 199 mV over the five
+       corners, against 0.84 to 1.40 V at first.
+     - read bench ``half_selected_swing_mv``, printed beside the energy;
+       rows ``read_dv_dl_min`` (every corner) and ``read_dv_dl_max`` (tt)
    * - D8
-     - Wordline edges couple through the long access devices and push the
-       bitlines above the supply and below ground. The energy of a read
-       depends on its data, and only the last read was reported.
+     - Wordline edges couple through the long access devices, pushing the
+       bitlines to 1.95 V and -0.25 V, and only the last read's energy was
+       reported.
      - serious
-     - A shorter access device with the cell ratio kept by the pull-down.
-       Not built yet. ``energy_pj`` is the largest over six reads in which
+     - Access devices of 0.42/1.5, with the cell ratio kept by the
+       pull-down (read SNM and write margin rerun with 50 samples at every
+       corner, and standby and function at every corner). The lowest line
+       is -27.4 to -46.2 mV over the five corners. ``energy_pj`` is the largest over six reads in which
        every Q bit rises and falls.
-     - rows ``line_high`` and ``line_low`` at every corner, pending; row
+     - rows ``line_high``, ``line_low``, ``read_snm``, ``write_margin`` and
        ``read_energy``
-   * - D3
-     - Trim step at high codes: only codes 0 to 3 and 15 to 16 were
-       measured, and the carries at 23/24 and 27/28 could pass 8 mV unseen.
+
+A reading of the read path as rebuilt for D1 and D6 to D8 (decoder, timer,
+column mux and their benches) found the cases P1 to P3, each shown with a
+failing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A read's wordline was stopped from the replica wordline, before the
+       row's own wordline had reached full height at the slow corners.
      - serious
-     - Every adjacent pair of both sides is measured. Every unit of bits 1
-       to 4 has its own switch and follower, so the load of an off unit
-       scales with the bit and the carries stay binary.
-     - offset bench ``step_mv`` over 62 pairs at the five corners, runs
-       without samples
-   * - D6
-     - Sense-amplifier kickback drags the data lines and bitlines after SE
-       and lifts them above VDD when SE falls.
+     - The wordline stop comes from the replica predecode line, one gate
+       earlier, so the wordline reaches full height before it falls.
+     - row ``wordline_before_se`` (decoder bench) at the five corners,
+       whose figure exists only when the wordline reaches 90% of vdd
+   * - P2
+     - The data lines overshot the supply after SE fell (up to 2.1 V) with
+       the first input pair.
      - serious
-     - Input pair 4.0/0.5 in place of 8/0.3, and the tail is stopped at
-       the decision, so the integration nodes fall about 1 V instead of to
-       VSS. Turning the column gates off at SE and keeping the data-line
-       precharge on while the nodes reset are changes of the column mux and
-       decoder; the offset and sense benches already drive the amplifier
-       that way.
-     - sense bench ``dl_float_mv``, ``dl_split_mv`` and ``dl_lift_mv`` at
-       the five corners with the data lines floating from SE; the read
-       bench's extremes are not run here
+     - The new amplifier (D6) and a data-line precharge widened to 1.68 um.
+     - row ``line_high`` at every corner
+   * - P3
+     - The decoder bench printed its figures but no row judged them, so a
+       read with the wrong sign or an unflipped write passed.
+     - serious
+     - Its read errors, write errors, access margin and wordline lead are
+       rows.
+     - rows ``decoder_reads``, ``decoder_writes``, ``access_margin`` and
+       ``wordline_before_se`` at the five corners
+
+A reading of the redesigned sense amplifier and trim array, by a reviewer who
+had no part in them, ran the sense bench at the five corners, the plates bench
+and the offset bench with three samples at ff_hot, and a deck of its own that
+measures the trim array's capacitance at every code (all schematic). It found
+no fault that it could show failing. It listed these suspicions, which it
+could not show failing, and which stand as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - Suspicion
+     - Standing
+   * - A1
+     - With the data lines floating after SE, kickback moves them together
+       by 236 to 328 mV, and at ss_cold a +40 mV split crossed to -8 mV
+       before DEC rose, so a read may see a smaller integration gain than a
+       calibration, which runs with the data lines held.
+     - The decision was right in every firing, and the read bench's bit
+       errors are rows at every corner. Whether the residual offset grows
+       in reads was not run.
+   * - A2
+     - The input pair's gm/Id is 7.7 to 12.9 /V over the corners, below the
+       12 /V that the plan asked for.
+     - The plan's floor served the trim step, which is met (largest step
+       4.3 mV on the schematic). The plan is changed, see the design
+       failures.
+   * - A3
+     - The off trim units make up most of the node capacitance (23 fF at
+       code 0), which costs read energy.
+     - Recorded in the read-energy entry of the design failures.
+   * - A4
+     - Full code at the slow corners was not run with mismatch.
+     - The read at ss_cold with every code at full scale is a crossing run
+       (see the crossings document).
+   * - A5
+     - In a three-sample offset run at ff_hot, one sample's untrimmed offset
+       equalled the unsampled value, so mismatch might not reach the
+       amplifier.
+     - Not run further. The 20-sample runs give untrimmed offsets up to
+       22 mV, so mismatch does reach the amplifier in them.

@@ -353,4 +353,16 @@ for each fF on an integration node. Each latch node still reaches three PMOS
 gates on poly across a nine-track channel. Meeting the window at ss_hot needs
 either less wiring on those nodes (gate contacts beside the PMOS gates, fewer
 shield tracks) or an amplifier that tolerates it, and the macro's benches
-simulate the schematic of the amplifier until then.
+simulate the schematic of the amplifier until then. The read bench at ss_hot
+with the four extracted amplifiers of the three-band draw in the macro read
+14 bits wrong, with an access of 3.21 ns, where the schematic reads every
+bit right.
+
+A longer cycle was tried next, on scratch copies. With a 10 ns cycle, which
+holds SE high about 1 ns longer, the same read at ss_hot read every bit
+right (access 3.23 ns). But the offset bench on the extracted amplifier with
+SE held for 4 ns still stopped at ss_cold with the decision latch at 0.82 V,
+so a trial near the crossing still does not resolve, and the read at tt took
+3.15 pJ with a largest data-line split of 158 mV, missing the 3 pJ and
+120 mV rows. A longer cycle alone does not make the extracted amplifier
+usable.

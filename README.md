@@ -53,7 +53,81 @@ A read or write before READY is ignored and Q stays unchanged.
 
 ## Results
 
-RESULTS_TABLE
+Every macro figure below comes from the schematic, with junction areas and
+estimated wire loads, including the sense amplifiers: the amplifier is drawn
+(see the next section), but its extracted netlist is too slow for the firing
+window at the slow corners, so the macro's benches simulate its schematic.
+The logic runs in ngspice as one Icarus co-simulation, which draws no
+current, so the read energy and standby leakage leave out the logic's own
+flip-flops and gates. They include the kit cells at the logic boundary (pin
+buffers, the reference flip-flop and the core's input buffers).
+
+This table is printed by `signoff run signoff/tatsensecal.toml` in `make test`
+on a fresh clone, at the five corners of the specification (tt, ss_cold,
+ss_hot, ff_hot, sf_hot); "Where" is the corner, and the sample for sampled
+rows, of the worst figure.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bit errors: calibration, checkerboard in every word, inverse on one row (typical) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bit errors: calibration, checkerboard in every word, inverse on one row (every corner) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Residual sense-amplifier offset at the code calibrated at the same corner | at most 8 | 3.656 | mV | ss_cold sample 14 | 0.094 | 3.656 | met on the schematic |
+| Largest offset step between adjacent trim codes | at most 8 | 4.3 | mV | ss_cold | 2.45 | 4.3 | met on the schematic |
+| Trim range left beyond the untrimmed offset of the sample | at least 0 | 23.125 | mV | ff_hot sample 20 | 23.125 | 72.625 | met on the schematic |
+| Sense-amplifier offset before trim (reported) | no limit | 1.594 | mV | tt sample 1 | 0.281 | 22.031 | measured on the schematic (stretch) |
+| Read access, wordline rise to valid output | at most 5 | 1.9383 | ns | ss_hot | 1.7033 | 1.9383 | met on the schematic |
+| Read access, wordline rise to valid output (stretch) | at most 3 | 1.9383 | ns | ss_hot | 1.7033 | 1.9383 | met on the schematic (stretch) |
+| Energy per read access | at most 3 | 2.4309 | pJ | tt | 2.4309 | 2.4309 | met on the schematic |
+| Read static noise margin, worst mismatch sample, schematic | at least 80 | 279.96 | mV | sf_hot sample 18 | 279.96 | 438.5 | met on the schematic |
+| Standby leakage of the whole macro, schematic | at most 200 | 118.95 | nA | tt | 118.95 | 118.95 | met on the schematic |
+| Standby leakage of the whole macro at 125 C (stretch) | at most 5000 | 7019.7 | nA | tt temp=125 | 7019.7 | 7019.7 | missed on the schematic (stretch) |
+| Model against transistors: bitline differential at sense enable | at most 15 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking logic bench | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Outputs left unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Routing violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Write margin, bitline level that still flips the cell, worst mismatch sample, schematic | at least 200 | 564.68 | mV | ss_hot sample 15 | 564.68 | 715.11 | met on the schematic |
+| Reads of the decoder bench whose data-line split at SE has the wrong sign | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
+| Writes of the decoder bench that leave the cell unflipped | at most 0 | 0 | writes | tt | 0 | 0 | met on the schematic |
+| Access clock rise less the last logic output to settle, with a clock-tree buffer and an output buffer | at least 0 | 219.98 | ps | ff_hot | 219.98 | 415.73 | met on the schematic |
+| Wordline rise to SE, smallest of three reads; the wordline must reach 90% of vdd for the figure to exist | at least 0 | 168.13 | ps | ff_hot | 168.13 | 405.95 | met on the schematic |
+| Bit errors with planted amplifier offsets from 12 and 6 fF on one integration node, both signs | at most 0 | 0 | bits | ss_cold | 0 | 0 | met on the schematic |
+| Amplifiers whose calibrated code does not cancel their planted offset | at most 0 | 0 | amplifiers | ss_cold | 0 | 0 | met on the schematic |
+| Most wordlines above vdd/2 at one time, function sequence | at most 1 | 1 | wordlines | tt | 1 | 1 | met on the schematic |
+| Q transitions during calibration and writes, before the first read | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
+| Bit errors of the read sequence of mixed words | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Cells that differ from the words written, at the end of every access of the read sequence | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
+| Highest bitline or data line above vdd, from the first access to the end of the read sequence | at most 100 | 86.702 | mV | ff_hot | 57.568 | 86.702 | met on the schematic |
+| Lowest bitline or data line, from the first access to the end of the read sequence | at least -100 | -46.214 | mV | ff_hot | -46.214 | -27.428 | met on the schematic |
+| Smallest data-line differential at SE, over every read and bit | at least 40 | 50.944 | mV | ff_hot | 50.944 | 172.31 | met on the schematic |
+| Largest data-line differential at SE, over every read and bit | at most 120 | 116.03 | mV | tt | 116.03 | 116.03 | met on the schematic |
+| Energy per read access with the logic left out, against the budget that leaves room for the logic | at most 2 | 2.4309 | pJ | tt | 2.4309 | 2.4309 | missed on the schematic |
+
+The read bench gives these figures at each corner in the same run.
+
+| Corner | Access (ns) | Energy (pJ) | Data-line split at SE, least and most (mV) | Half-selected swing (mV) | Highest above vdd and lowest (mV) |
+|---|---|---|---|---|---|
+| tt | 1.14 | 2.43 | 95.9, 116.0 | 173 | 75.7, -36.6 |
+| ss_cold | 1.70 | 1.95 | 172.3, 194.4 | 199 | 57.6, -27.4 |
+| ss_hot | 1.94 | 1.98 | 74.7, 88.1 | 117 | 63.5, -34.3 |
+| ff_hot | 0.89 | 3.67 | 50.9, 63.9 | 149 | 86.7, -46.2 |
+| sf_hot | 1.46 | 2.00 | 53.4, 64.1 | 140 | 66.1, -35.2 |
+
+The read bench takes each block's energy from its own supply source. At tt
+the largest read (the first, with Q rising on bits 0 and 2) splits as
+follows.
+
+| Supply domain | Blocks | Energy (pJ) |
+|---|---|---|
+| VDD_DECODER | access clock, predecode, wordline drivers, selects, precharge and write-pulse drivers | 1.02 |
+| VDD_SENSE | four sense amplifiers with their trim arrays | 0.56 |
+| VDD_BOUNDARY | kit cells at the logic boundary | 0.25 |
+| VDD_TIMER | replica delay, replica row and SE driver | 0.23 |
+| VDD_ARRAY | bitcells, bitline precharge and equalizers | 0.21 |
+| VDD_COLUMN | column muxes, write drivers, data-line precharge | 0.11 |
+| VDD_OUTPUT | Q buffers | 0.06 |
+| all | | 2.43 |
 
 `signoff/pending` lists every row that is not met yet with its best figure,
 and every part that is not built. The crossings of the specification's ranges
@@ -218,30 +292,85 @@ Build everything and run the macro at the typical corner:
     make
 
 This compiles the logic for co-simulation, rewrites the generated netlists and
-stimulus, and runs the function and read benches at tt, printing their
-figures. Run the whole test:
+stimulus, draws the sense amplifier, and runs the function and read benches at
+tt side by side, printing their figures when both are done (about 40 minutes
+on two cores). Run the whole test:
 
     make test
 
 This runs the unit tests of the Python measurements, the logic's reset test
-in Icarus, then `signoff run` on every configuration in `signoff/`, and prints
-the pending list. `.ci/run` installs what it uses and calls `make test`.
+in Icarus, then `signoff run` on every configuration in `signoff/` side by
+side, and prints each run's report, the minutes of every simulation and the
+pending list. `.ci/run` installs what it uses and calls `make test`.
 
 Run one bench at one corner while you work:
 
     signoff sim signoff/tatsensecal.toml read --corner ss_cold
 
+Run each block's shortest bench at the crossings of the specification's
+ranges, outside CI (about two hours on five cores; results in
+`build/crossings/summary.txt` and `doc/crossings.rst`):
+
+    make crossings
+
 ## Cost
 
-One function run at tt takes 28 CPU-minutes (one ngspice thread, KLU solver).
-With the sparse solver the runs at the other corners took 44 to 55 CPU-minutes,
-and KLU cuts about a third of that. Every run is above the budget of 20
-minutes a corner, and the sequence is kept whole. The whole CI run (`.ci/run` in a fresh clone) took 55 minutes of wall time and
-240 CPU-minutes on 8 cores.
+Every ngspice run uses one thread. After the sign-off runs, `make test` prints
+the minutes of every simulation run, from its command file to the last file
+it wrote (`tools/run_times.py`). The table below comes from the `.ci/run` on a
+fresh clone that produced the results above. It took 79 minutes of wall time
+on 8 cores. During its first 40 minutes the machine also ran the amplifier's
+configuration and up to three other simulations, so 10 to 13 runs shared the
+8 cores, and the minutes of those runs overstate their CPU time by up to
+about a third. The function runs are the longest, at 37 to 43 minutes, and
+the function run with planted offsets at ss_cold starts only after the other
+function runs, so it sets the wall time.
 
-The offset bench takes 23 to 28 CPU-seconds a sampled run and 3.0 to 3.8
-CPU-minutes a run without samples, which walks all 63 codes. Its five corners
-with 20 samples each took 60 CPU-minutes together, the whole of its budget.
+| Configuration | Bench | Corner | Runs | Minutes |
+|---|---|---|---|---|
+| sense_amp | offset | tt | 1 | 16.9 |
+| sense_amp | offset | ss_cold | 1 | 2.4 (stops, see pending) |
+| sense_amp | offset | ss_hot | 1 | 2.4 (stops, see pending) |
+| sense_amp | offset | ff_hot | 1 | 14.2 |
+| sense_amp | offset | sf_hot | 1 | 9.6 |
+| tatsensecal | function | tt | 1 | 38.7 |
+| tatsensecal | function | ss_cold | 1 | 42.5 |
+| tatsensecal | function | ss_hot | 1 | 36.7 |
+| tatsensecal | function | ff_hot | 1 | 37.3 |
+| tatsensecal | function | sf_hot | 1 | 36.8 |
+| tatsensecal | function_offsets | ss_cold | 1 | 29.0 |
+| tatsensecal | read | tt | 1 | 8.3 |
+| tatsensecal | read | ss_cold | 1 | 10.1 |
+| tatsensecal | read | ss_hot | 1 | 7.9 |
+| tatsensecal | read | ff_hot | 1 | 7.9 |
+| tatsensecal | read | sf_hot | 1 | 8.1 |
+| tatsensecal | offset, 20 samples and one run without | tt | 21 | 30.0 |
+| tatsensecal | offset, 20 samples and one run without | ss_cold | 21 | 26.1 |
+| tatsensecal | offset, 20 samples and one run without | ss_hot | 21 | 23.4 |
+| tatsensecal | offset, 20 samples and one run without | ff_hot | 21 | 16.3 |
+| tatsensecal | offset, 20 samples and one run without | sf_hot | 21 | 18.3 |
+| tatsensecal | decoder | tt | 1 | 5.6 |
+| tatsensecal | decoder | ss_cold | 1 | 6.7 |
+| tatsensecal | decoder | ss_hot | 1 | 7.3 |
+| tatsensecal | decoder | ff_hot | 1 | 6.1 |
+| tatsensecal | decoder | sf_hot | 1 | 5.8 |
+| tatsensecal | snm, 50 samples | tt | 50 | 0.7 |
+| tatsensecal | snm, 50 samples | ss_cold | 50 | 0.8 |
+| tatsensecal | snm, 50 samples | ss_hot | 50 | 0.7 |
+| tatsensecal | snm, 50 samples | ff_hot | 50 | 0.8 |
+| tatsensecal | snm, 50 samples | sf_hot | 50 | 0.9 |
+| tatsensecal | standby | tt, 27 C | 1 | 5.9 |
+| tatsensecal | standby | tt, 125 C | 1 | 5.4 |
+| all | | | 379 | 469.6 |
+
+The crossing runs of `make crossings` (outside CI, one thread a run, up to
+five at a time) took 0.3 to 0.4 minutes a column run, 0.5 to 0.7 minutes for
+20 snm samples, 5 to 7 minutes a decoder run, 7 to 13 minutes a read run,
+2.5 to 3.5 minutes a sense run and 9 to 13 minutes an offset run with five
+samples.
+
+The function runs are above the budget of 25 CPU-minutes a corner, and the
+whole of `.ci/run` above 40 minutes; both stand in the pending list.
 
 ## Notes
 
