@@ -2,6 +2,10 @@
 
 .subckt trim_array NODE B0 B1 B2 B3 B4 VDD VSS
 
+* The first terminal of a MIM unit is its met4 top plate. Every unit on NODE has its top plate on the
+* switched side and its met3 bottom plate on NODE, so the bottom plate's parasitic to the substrate is
+* a fixed load on NODE rather than a charge that subtracts from the bit.
+
 * Invert the least significant bit
 xb0_inv_p b0b B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the pass gate
 xb0_inv_n b0b B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

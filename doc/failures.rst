@@ -366,3 +366,40 @@ so a trial near the crossing still does not resolve, and the read at tt took
 3.15 pJ with a largest data-line split of 158 mV, missing the 3 pJ and
 120 mV rows. A longer cycle alone does not make the extracted amplifier
 usable.
+
+Data-line split short at ff_hot_low
+-----------------------------------
+
+At the crossing ff_hot_low (ff, 1.62 V, 125 C, passives low) the smallest
+data-line split at SE is 38.3 mV, against 40 mV (read bench, schematic, make
+crossings). The cause was not analysed. The largest split at tt is 116 mV
+against 120 mV, so lengthening the timer would miss the upper row, and the
+case stands in the pending list.
+
+Bench time-outs on a shared machine
+-----------------------------------
+
+The offset bench of the amplifier's configuration walks all 62 code pairs on
+the extracted netlist. With its time-out at 10 minutes, the run at tt did not
+finish while the macro's configuration and other simulations shared the
+cores, and the row had no value. The time-outs of the long benches are now
+30 minutes (20 for the macro's offset bench), which limit nothing that the
+benches measure.
+
+Crossing run times taken from the wrong process
+-----------------------------------------------
+
+The first crossing script took each run's CPU time from the child usage of
+its own process, which its worker threads share, so a run was charged with
+the simulations of other runs that ended meanwhile (a 20-sample snm run
+showed 0.4 minutes and a decoder run up to 30). Each run's minutes now come
+from its own simulation logs (``tools/run_times.py``).
+
+Decoder bench time step
+-----------------------
+
+A time step of 100 ps in place of 10 ps made the decoder bench five times
+faster but moved the access-clock margin at tt from 236 to 189 ps, because
+the output that settles last is found later on the coarser grid. The bench
+keeps its 10 ps step and gains only the device bypass, which changed no
+figure at 100 ps.

@@ -36,7 +36,7 @@ SPECIAL = [
 ]
 
 def run(bench, corner, options, label):
-    """One signoff sim run in its own folder, with what it printed and its CPU time."""
+    """One signoff sim run in its own folder, with what it printed and the minutes of its simulations."""
     name = f"{bench}_{corner}" + ("_" + "_".join(re.sub(r"\W", "", item) for item in options) if options else "")
     folder = os.path.join(OUT, name)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder, "-j", "1"] + options
