@@ -391,8 +391,8 @@ Crossing run times taken from the wrong process
 
 The first crossing script took each run's CPU time from the child usage of
 its own process, which its worker threads share, so a run was charged with
-the simulations of other runs that ended meanwhile (a 20-sample snm run
-showed 0.4 minutes and a decoder run up to 30). Each run's minutes now come
+the simulations of other runs that ended meanwhile (a decoder run showed
+30.5 minutes against 4.8 to 7.3 from its logs). Each run's minutes now come
 from its own simulation logs (``tools/run_times.py``).
 
 Decoder bench time step
