@@ -105,7 +105,6 @@ cw_dec3 dec3 vss 2f
 
 .control
 save v(se) v(out0) v(dec0) v(dl) v(dlb) v(xsa0.integrate_p) v(xsa0.integrate_n) i(vdd_sa0) i(vse_probe)
-+ @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[id] @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[gm]
 tran 5p 48n
 let vmax = maximum(v(se))
 let half = vmax / 2
@@ -228,15 +227,13 @@ while k < 8
   let k = k + 1
 end
 
-* Measure the input pair and node capacitance once the node has fallen 0.2 V
+* Measure the integration node's slope once it has fallen 0.2 V
+* Only named nets are probed, so the bench runs on the schematic and on the extracted netlist alike.
 let node_level = vmax - 0.2
 meas tran t_integrate when v(xsa0.integrate_p)=$&node_level fall=1
-let gm_over_id = @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[gm] / @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[id]
 let node_slope = deriv(v(xsa0.integrate_p))
-meas tran pair_gmid find gm_over_id at=$&t_integrate
-meas tran pair_id find @m.xsa0.xinput_p.msky130_fd_pr__nfet_01v8[id] at=$&t_integrate
 meas tran slope find node_slope at=$&t_integrate
-let node_cap_ff = -1e15 * pair_id / slope
+let node_slope_v_ns = -1e-9 * slope
 
 * Measure how far the integration nodes fall in a firing with the large split
 let t_start = 4 * cycle + fire
@@ -255,9 +252,6 @@ echo "dl_float_mv = $&float_mv"
 echo "dl_split_mv = $&split_mv"
 echo "dl_lift_mv = $&lift_mv"
 echo "node_swing_v = $&node_swing_v"
-echo "pair_gmid = $&pair_gmid"
-let pair_id_ua = 1e6 * pair_id
-echo "pair_id_ua = $&pair_id_ua"
-echo "node_cap_ff = $&node_cap_ff"
+echo "node_slope_v_ns = $&node_slope_v_ns"
 .endc
 .end

@@ -231,8 +231,8 @@ xreplica_sense replica_wordline replica_low VDD_TIMER VSS decoder_inverter
 * SE, two gates after the replica wordline, held until the access clock falls
 xtimer replica_low timer_done VDD_TIMER VSS decoder_inverter
 xse_gate timer_done aclk permit se_b VDD_TIMER VSS decoder_nand3
-xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sense amplifiers of about 4 fF each and 4 fF of wire
-xse_p SE se_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+xse_n SE se_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four drawn sense amplifiers of about 11 fF each and 4 fF of wire
+xse_p SE se_b VDD_TIMER VDD_TIMER sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
 
 * Access of a read or write
 * A read's access ends with the selects' stop. A write's lasts until the replica wordline has fallen, so

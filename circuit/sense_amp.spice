@@ -10,10 +10,10 @@ xinput_n integrate_n INN tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as
 * The SE switch sits at the top, so the stack below it is already discharged when SE rises and the
 * integration starts without a dead time. A decision on either side opens its stop device, so the
 * integration nodes fall only about 1 V instead of to VSS.
-xtail tail SE switch_bottom VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=2.1 $ short gate keeps SE's load small
-xstop_p switch_bottom sense_pb stop_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.1764 pd=2.1 ps=2.1 $ opens when the INP side wins
-xstop_n stop_mid sense_nb limit_top VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=2.1 ps=2.26 $ opens when the INN side wins
-xlimit limit_top VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at VDD sets 37 uA a side at tt (19 to 45 over the corners) without loading SE
+xtail tail SE switch_bottom VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ short gate keeps SE's load small; at 0.84 the stack held the tail to half the limit's current at ss_hot
+xstop_p switch_bottom sense_pb stop_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.3528 pd=3.78 ps=3.78 $ opens when the INP side wins; as wide as the switch
+xstop_n stop_mid sense_nb limit_top VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ opens when the INN side wins; as wide as the switch
+xlimit limit_top VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gate at VDD without loading SE; three times the first width, so the integration nodes fall as fast with the drawn wiring on them as they did without it
 
 * Integration nodes, reset to VDD while SE is low
 xreset_ip integrate_p SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores a fully discharged node with the full trim array on it (about 80 fF) within 3 ns at ss_cold
@@ -28,12 +28,12 @@ xtrim_n integrate_n TN0 TN1 TN2 TN3 TN4 VDD VSS trim_array
 * while SE stays high.
 xse_inv_p se_b SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the two clear gates
 xse_inv_n se_b SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xlatch_pp cross_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ with the NMOS pair, sets how fast a balanced latch resolves at ss_cold; 0.42 left it unresolved at SE's fall
-xlatch_pn cross_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_pp
-xdetect_p latch_p integrate_p cross_p VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-threshold device, least length; turns on 0.4 V below VDD, where a standard PMOS would need 0.8 V
-xdetect_n latch_n integrate_n cross_n VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdetect_p
-xlatch_np latch_p latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration; its mismatch is divided by the integration gain
-xlatch_nn latch_n latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xlatch_np
+xlatch_pp cross_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ with the NMOS pair, sets how fast a balanced latch resolves at ss_cold; wide enough that the drawn wiring on the latch nodes does not dominate
+xlatch_pn cross_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xlatch_pp
+xdetect_p latch_p integrate_p cross_p VDD sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-threshold device, least length; turns on 0.4 V below VDD, where a standard PMOS would need 0.8 V. Its current charges the latch node against the drawn wiring, so it is worth its gate load on the integration node
+xdetect_n latch_n integrate_n cross_n VDD sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xdetect_p
+xlatch_np latch_p latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ regeneration; its mismatch is divided by the integration gain, and at 0.84 the drawn wiring slowed it past the window at ss_cold
+xlatch_nn latch_n latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xlatch_np
 xclear_p latch_p se_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the latch while SE is low
 xclear_n latch_n se_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xclear_p
 

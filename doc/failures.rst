@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Figures name the run
-that showed them, and all come from the schematic.
+that showed them and come from the schematic unless the entry says that they
+come from the extracted amplifier.
 
 Logic outputs wider than 32 bits hang ngspice
 ---------------------------------------------
@@ -123,6 +124,39 @@ and the access and select gates 0.18 pJ (estimates from the domain currents
 in windows of one read). The next step would be a smaller clock chain and a
 shared predecode for the replica, which are changes of the decoder and are
 not built. The row ``read_energy_budget`` stands in the pending list.
+
+Read energy with the drawn amplifiers
+-------------------------------------
+
+With the four drawn amplifiers in the macro, the read at tt takes 3.53 pJ
+(read bench, extracted amplifiers, logic left out), of which 1.47 pJ is the
+sense domain, against 0.56 pJ with the earlier schematic. The earlier draw
+alone took 0.35 pJ a firing against 0.18 pJ for its schematic (sense bench at
+tt, large split), and the faster amplifier takes 0.44 pJ. Most of it is the
+charge of the two integration nodes. Each carries about 53 fF (18.5 fF of
+drawn wiring, about 19 fF of trim units that are off, 12 fF of detector gate)
+and falls about 1.2 V before the tail stops. The SE driver was doubled for
+the heavier load, so that SE crosses half supply within 15 ps of its earlier time
+and the largest data-line split at tt stays at 119 mV.
+
+Three attempts on the extracted netlist (sense bench at tt and ss_hot, per
+firing with the large split) did not bring the firing's energy down enough.
+
+#. A narrower limit device: 0.84 um gave 0.42 pJ and 0.42 um 0.38 pJ at tt,
+   but the nodes fall further only more slowly, SE to OUT at ss_hot grew to
+   1839 and 2287 ps, and the bench saw 1 and 11 latch errors there.
+#. An earlier tail stop, by a separate inverter on each latch node skewed
+   towards a low threshold (0.84/0.15 NMOS, 0.42/0.5 PMOS): 0.44 pJ, because
+   the inverter still switched only once the latch node had passed about
+   0.9 V, 0.85 ns after SE.
+#. Detectors of half the width (2.0/0.35): the nodes carry 6 fF less but fall
+   1.39 V instead of 1.29 V before the slower latch decides, so the firing
+   took 0.45 pJ.
+
+The row ``read_energy`` stands in the pending list with 3.53 pJ. Less of it
+needs less capacitance on the integration nodes (a trim unit whose off state
+loads the node less than 1.2 fF, and shorter node wiring in the trim array)
+or a shorter access device, whose gates make most of the wordline's load.
 
 Latch stage drew current through the whole integration
 ------------------------------------------------------
@@ -366,6 +400,23 @@ so a trial near the crossing still does not resolve, and the read at tt took
 3.15 pJ with a largest data-line split of 158 mV, missing the 3 pJ and
 120 mV rows. A longer cycle alone does not make the extracted amplifier
 usable.
+
+The fifth attempt changed the circuit rather than the drawing. Sense runs on
+the extracted netlist of the three-band draw showed that the integration nodes
+fell at 0.49 V/ns at ss_hot against 0.84 V/ns on the schematic, and that the
+tail was held by its stack of three 0.84 um devices as much as by the limit
+device: a limit device three times as wide alone raised the slope to 0.76 V/ns,
+and with the stack doubled as well to 1.14 V/ns. Once the nodes fell fast
+enough, the detectors and the latch set the delay. The amplifier now has a
+limit device of 1.26/0.3, a tail switch and stop devices of 1.68/0.15,
+detectors of 4.0/0.35 and latch pairs of 1.68/0.15, drawn with the same
+script (the latch NMOS pair as four fingers a side, interdigitated across the
+axis). Its extracted netlist takes 1050 ps from SE to OUT at tt, 1685 ps at
+ss_hot and 1579 ps at ss_cold with a 40 mV split (sense bench, extracted),
+against 1623 ps for the earlier schematic at ss_hot. The offset bench on the
+extracted amplifier finishes at every corner, with a largest trim step of 5.6
+to 6.0 mV. The macro's configuration now simulates the extracted amplifier in
+every bench.
 
 Data-line split short at ff_hot_low
 -----------------------------------

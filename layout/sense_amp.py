@@ -12,20 +12,20 @@ import gdstk
 AMPLIFIER = {
     "input_p": ("n", 4.0, 0.5, 4, "integrate_p", "INP", "tail"),
     "input_n": ("n", 4.0, 0.5, 4, "integrate_n", "INN", "tail"),
-    "tail": ("n", 0.84, 0.15, 1, "tail", "SE", "switch_bottom"),
-    "stop_p": ("n", 0.84, 0.15, 1, "switch_bottom", "sense_pb", "stop_mid"),
-    "stop_n": ("n", 0.84, 0.15, 1, "stop_mid", "sense_nb", "limit_top"),
-    "limit": ("n", 0.42, 0.3, 1, "limit_top", "VDD", "VSS"),
+    "tail": ("n", 1.68, 0.15, 1, "tail", "SE", "switch_bottom"),
+    "stop_p": ("n", 1.68, 0.15, 1, "switch_bottom", "sense_pb", "stop_mid"),
+    "stop_n": ("n", 1.68, 0.15, 1, "stop_mid", "sense_nb", "limit_top"),
+    "limit": ("n", 1.26, 0.3, 1, "limit_top", "VDD", "VSS"),
     "reset_ip": ("p", 0.84, 0.15, 1, "integrate_p", "SE", "VDD"),
     "reset_in": ("p", 0.84, 0.15, 1, "integrate_n", "SE", "VDD"),
     "se_inv_p": ("p", 0.42, 0.15, 1, "se_b", "SE", "VDD"),
     "se_inv_n": ("n", 0.42, 0.15, 1, "se_b", "SE", "VSS"),
-    "latch_pp": ("p", 0.84, 0.15, 1, "cross_p", "latch_n", "VDD"),
-    "latch_pn": ("p", 0.84, 0.15, 1, "cross_n", "latch_p", "VDD"),
-    "detect_p": ("l", 2.0, 0.35, 2, "latch_p", "integrate_p", "cross_p"),
-    "detect_n": ("l", 2.0, 0.35, 2, "latch_n", "integrate_n", "cross_n"),
-    "latch_np": ("n", 0.84, 0.15, 2, "latch_p", "latch_n", "VSS"),
-    "latch_nn": ("n", 0.84, 0.15, 2, "latch_n", "latch_p", "VSS"),
+    "latch_pp": ("p", 1.68, 0.15, 1, "cross_p", "latch_n", "VDD"),
+    "latch_pn": ("p", 1.68, 0.15, 1, "cross_n", "latch_p", "VDD"),
+    "detect_p": ("l", 4.0, 0.35, 2, "latch_p", "integrate_p", "cross_p"),
+    "detect_n": ("l", 4.0, 0.35, 2, "latch_n", "integrate_n", "cross_n"),
+    "latch_np": ("n", 1.68, 0.15, 4, "latch_p", "latch_n", "VSS"),
+    "latch_nn": ("n", 1.68, 0.15, 4, "latch_n", "latch_p", "VSS"),
     "clear_p": ("n", 0.42, 0.15, 1, "latch_p", "se_b", "VSS"),
     "clear_n": ("n", 0.42, 0.15, 1, "latch_n", "se_b", "VSS"),
     "sense_pp": ("p", 0.42, 0.15, 1, "sense_pb", "latch_p", "VDD"),
@@ -83,7 +83,11 @@ RING_TIE = 0.42           # dummy tie via3 from its dummy's edge
 # Units on the integration node, upper row then lower row, from the outer column toward the axis; a ring of
 # dummy units is added around. 0t is the upper unit of bit 0. The two lower units of bit 0 sit apart on their
 # own plate, which must keep 1.34 um from every other met3.
-ARRAY = ["0t 4 3 4 2 4 3 4", "1 4 3 4 2 4 3 4"]
+# A lower unit's lane runs up beside the upper unit of its own column and that of the next column toward the
+# axis. A plate couples to a lane of another bit only while one of the two is on, which bent the trim curve. So
+# a lower unit has the same bit as both of those upper units, or a dummy (".", both plates on the node) stands
+# in its place; the innermost lane runs beside the ring.
+ARRAY = ["0t 1 2 2 3 3 3 4 4 4 4", ". . . . 3 . . 4 4 4 4"]
 UNIT_COUNT = {"0t": 1, "1": 1, "2": 2, "3": 4, "4": 8}
 
 # Amplifier bands from the top down, each an NMOS row and a PMOS row with a channel of met1 tracks between them.
@@ -116,7 +120,7 @@ INPUTS = {
 }
 LATCH = {
     "centre": [
-        ([["clear_p", "latch_np", "latch_nn", "dummy"], ["~", "clear_p", "latch_np", "latch_nn", "dummy"]],
+        ([["clear_p", "latch_np", "latch_nn", "latch_nn", "latch_np"], ["~", "clear_p", "latch_np", "latch_nn", "latch_nn", "latch_np"]],
          [["dummy", "detect_p", "detect_p", "dummy"], ["dummy", "latch_pp", "latch_pn", "dummy"],
           ["~", "dummy", "detect_p", "detect_p", "dummy"]]),
     ],
@@ -378,7 +382,8 @@ def check_counts():
     units = {}
     for row in ARRAY:
         for unit in row.split():
-            units[unit] = units.get(unit, 0) + 1
+            if unit != ".":
+                units[unit] = units.get(unit, 0) + 1
     if units != UNIT_COUNT or len({len(row.split()) for row in ARRAY}) != 1:
         raise SystemExit(f"sense_amp layout: the array holds {units}, the trim array {UNIT_COUNT}")
 
@@ -743,7 +748,9 @@ class Trim:
         for column in range(1, self.columns - 1):
             for row in (2, 1):
                 unit = self.unit(column, row)
-                if unit == "0t":
+                if unit == ".":
+                    found[column, row] = (None, None)
+                elif unit == "0t":
                     found[column, row] = ("top0", "B0")
                 else:
                     index = counts.get(unit, 0)
@@ -846,7 +853,7 @@ class Trim:
             (upper_net, upper_gate), (lower_net, lower_gate) = nets[column, 2], nets[column, 1]
 
             # landings of both top plates: via3 and via2 on a met3 island, met2 down to the PMOS contact
-            for x in (upper, lower):
+            for x in (upper, lower) if lower_net else (upper,):
                 landing = self.level(LANDING)
                 box(MET3, x - 0.25, self.level(ISOLATION), x + 0.25, self.level(ISOLATION + 0.6))
                 via3(x, landing)
@@ -863,24 +870,28 @@ class Trim:
             via1(middle, p_contact, upright=True)
 
             # followers and switches, with their plates joined on li; the switches' VSS goes up on li
+            ends = [upper, middle, lower] if lower_net else [upper, middle]
             if upper_net == "top0":
-                self.draw_bit0(upper, p_bottom, n_bottom, gates)
+                self.draw_bit0(upper, p_bottom, n_bottom, gates, bool(lower_net))
                 shift = 0.07
             else:
-                self.switch_strip("p", [upper, middle, lower], p_bottom)
+                self.switch_strip("p", ends, p_bottom)
                 gates.append((snap(upper + 0.225), snap(upper + 0.225), upper_gate))
                 self.drawn.append(("follow", upper_net, upper_gate, "NODE"))
                 self.drawn.append(("switch", upper_net, upper_gate, "VSS"))
                 box(LI, upper - 0.085, p_contact, upper + 0.085, n_contact)
                 shift = 0.0
-            contacts = [snap(x + shift) for x in ([upper, middle, lower] if upper_net != "top0" else [middle, lower])]
-            self.switch_strip("n", contacts, n_bottom)
-            gates.append((snap(middle + 0.225), snap(middle + 0.225 + shift), lower_gate))
-            self.drawn.append(("follow", lower_net, lower_gate, "NODE"))
-            self.drawn.append(("switch", lower_net, lower_gate, "VSS"))
-            box(LI, lower - 0.085, p_contact, lower + shift + 0.085, n_contact)
-            box(LI, middle + shift - 0.085, n_contact, middle + shift + 0.085, vss + 0.1)
-            mcon(middle + shift, vss)
+            contacts = [snap(x + shift) for x in (ends if upper_net != "top0" else ends[1:])]
+            if len(contacts) > 1:
+                self.switch_strip("n", contacts, n_bottom)
+            if lower_net:
+                gates.append((snap(middle + 0.225), snap(middle + 0.225 + shift), lower_gate))
+                self.drawn.append(("follow", lower_net, lower_gate, "NODE"))
+                self.drawn.append(("switch", lower_net, lower_gate, "VSS"))
+                box(LI, lower - 0.085, p_contact, lower + shift + 0.085, n_contact)
+            if len(contacts) > 1:
+                box(LI, middle + shift - 0.085, n_contact, middle + shift + 0.085, vss + 0.1)
+                mcon(middle + shift, vss)
 
         middles = [snap(self.lanes(column)[0] + 0.45) for column in range(1, self.columns - 1)]
         box(MET2, min(middles) - 0.1, self.level(0.69), max(middles) + 0.1, self.level(0.88))
@@ -928,12 +939,12 @@ class Trim:
         if length != 0.15:
             raise SystemExit("sense_amp layout: the switch row is drawn for 0.15 um gates")
 
-    def draw_bit0(self, upper, p_bottom, n_bottom, gates):
+    def draw_bit0(self, upper, p_bottom, n_bottom, gates, lower=True):
         """Bit 0's PMOS strip runs outward from the upper unit's contact: inverter, lift, pass and follower.
 
         The gates of lift, pass and follower rise past the NMOS row, so the inverter's NMOS and the bit-1 switch
         sit 0.07 um away from them, and their gates jog between the rows."""
-        c = [snap(upper + 0.45 * (index - 3)) for index in range(6)]
+        c = [snap(upper + 0.45 * (index - 3)) for index in range(6 if lower else 5)]
         p_contact, n_contact, vss = self.level(P_CONTACT), self.level(N_CONTACT), self.level(VSS_RAIL)
         self.switch_strip("p", c, p_bottom)
         self.switch_strip("n", [snap(c[0] - 0.07), snap(c[1] - 0.07)], n_bottom)
