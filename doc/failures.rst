@@ -125,6 +125,32 @@ in windows of one read). The next step would be a smaller clock chain and a
 shared predecode for the replica, which are changes of the decoder and are
 not built. The row ``read_energy_budget`` stands in the pending list.
 
+Trim curve bent by the drawn array
+----------------------------------
+
+With the faster amplifier in the macro, one mismatch sample at ff_hot (seed 3)
+kept a residual offset of 8.16 mV, against 8 mV (offset bench of the macro,
+extracted amplifier, 20 samples). Its search ended at code -1, next to the
+largest step. Without samples the extracted amplifier's offset was not monotonic
+in the code: at ff_hot code +3 gave 3.99 mV and code +2 6.04 mV, and from code
++16 on every further bit added about half its weight (at tt code +15 gave
+42.5 mV, code +16 43.2 mV and code +31 62.5 mV). The schematic's curve is
+straight at every corner, and the earlier draw showed the same bends.
+
+In the array of two rows of eight units, each lower unit's top plate rises on
+a met4 lane 0.3 um beside the lane of the upper unit of its column and past
+the upper unit of the next column. Where the two units belong to different
+bits, their coupling (0.63 fF between bit 0's upper plate and bit 1's plate)
+loads the node while one of them is on and the other follows the node, and
+not when both are on, so the bits do not add. Each column now holds one bit,
+and bits 0 and 1 and the lone units of bits 2 and 3 stand over dummies whose
+plates are both on the node, in 11 columns instead of 8. The largest step is
+now 5.10 mV at tt, 5.45 mV at ff_hot and 4.60 mV at ss_hot (offset bench of
+the amplifier's configuration, extracted, runs without samples), and bit 4
+adds its full weight. Bit 0 still adds less than it should at ff_hot
+(code +3 gives 1.2 mV less than code +2), which the schematic does not show.
+The cause was not found.
+
 Read energy with the drawn amplifiers
 -------------------------------------
 
