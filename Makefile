@@ -11,7 +11,8 @@ LOGIC_TEST := build/rtl/reset_release_tb.vvp
 LAYOUT := build/layout/sense_amp.gds
 
 GENERATED := circuit/array.spice circuit/array.ic circuit/sram_core.spice benches/array_save.spice \
-	benches/function_stimulus.spice benches/read_stimulus.spice benches/standby_stimulus.spice
+	benches/function_stimulus.spice benches/function_offsets_stimulus.spice benches/read_stimulus.spice \
+	benches/standby_stimulus.spice
 
 .PHONY: all build generated layout figures typical crossings test test-own test-python test-logic signoff clean
 
@@ -47,6 +48,9 @@ circuit/sram_core.spice: tools/make_core.py
 
 benches/function_stimulus.spice: tools/make_stimulus.py benches/patterns.py
 	$(PYTHON) tools/make_stimulus.py function $@
+
+benches/function_offsets_stimulus.spice: tools/make_stimulus.py benches/patterns.py
+	$(PYTHON) tools/make_stimulus.py function_offsets $@
 
 benches/read_stimulus.spice: tools/make_stimulus.py benches/patterns.py
 	$(PYTHON) tools/make_stimulus.py read $@

@@ -235,17 +235,34 @@ def run_post(name, measure_run):
         print(f"{figure} = {value:g}")
 
 
+SEQUENCES = {
+    "function": patterns.function_sequence,
+    "function_offsets": patterns.function_offsets_sequence,
+}
+
+
+def parse_arguments(arguments):
+    """Sequence name and planted offsets from --sequence NAME and --planted LIST, in any order."""
+    options = {"--sequence": "function", "--planted": None}
+    remaining = list(arguments)
+    while remaining:
+        flag = remaining.pop(0)
+        if flag not in options or not remaining:
+            raise MeasureError(f"unknown or incomplete arguments {list(arguments)}")
+        options[flag] = remaining.pop(0)
+    if options["--sequence"] not in SEQUENCES:
+        raise MeasureError(f"unknown sequence {options['--sequence']!r}")
+    planted = parse_planted(options["--planted"]) if options["--planted"] is not None else None
+    return SEQUENCES[options["--sequence"]], planted
+
+
 def main():
-    planted = None
-    if len(sys.argv) > 2 and sys.argv[1] == "--planted":
-        try:
-            planted = parse_planted(sys.argv[2])
-        except MeasureError as error:
-            raise SystemExit(f"check_function: {error}")
-    elif len(sys.argv) > 1:
-        raise SystemExit(f"check_function: unknown arguments {sys.argv[1:]}")
+    try:
+        sequence, planted = parse_arguments(sys.argv[1:])
+    except MeasureError as error:
+        raise SystemExit(f"check_function: {error}")
     run_post("check_function",
-             lambda directory, vdd: measure(directory, vdd, patterns.function_sequence(), planted))
+             lambda directory, vdd: measure(directory, vdd, sequence(), planted))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 .include ../circuit/tatsensecal.spice
 .include ../circuit/sram_core.spice
 .include ../circuit/array.spice
-.include function_stimulus.spice
+.include function_offsets_stimulus.spice
 .include array_save.spice
 .include ../circuit/array.ic
 .include latches.ic
@@ -62,7 +62,7 @@ cplant3 xmacro.xcore.xsa3.integrate_n 0 6f
 
 .control
 * run to the rising edge after the last read (stop_ns in the stimulus)
-tran 0.5n 1284n
+tran 0.5n 324n
 
 * write the access signals at every time point
 write function_fast.raw v(q0) v(q1) v(q2) v(q3) v(ready) v(xmacro.xcore.se) v(xmacro.xcore.rd_core)

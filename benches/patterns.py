@@ -65,6 +65,23 @@ def function_sequence():
     return accesses
 
 
+def function_offsets_sequence():
+    """Both word values through every column position, written on rows 0 and 1, then read.
+
+    The checkerboard words of rows 0 and 1 are the inverse of the initial state, so every write
+    flips its cells. The reads alternate between 0xF and 0x0, so every Q bit changes on every read.
+    """
+    reads = [(0, 0), (1, 0), (1, 1), (0, 1), (0, 2), (1, 2), (1, 3), (0, 3)]
+    accesses = []
+    cycle = FIRST_ACCESS_CYCLE
+    for operation in ("write", "read"):
+        for row, column in reads:
+            address = word_address(row, column)
+            accesses.append(Access(cycle, operation, address, checkerboard_word(address)))
+            cycle += 1
+    return accesses
+
+
 def read_sequence():
     """Mixed words in the four columns of row 0 and in two rows of columns 0 and 1, written, then read.
 

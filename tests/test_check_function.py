@@ -14,9 +14,9 @@ VDD = 1.8
 STEP = 0.05e-9
 
 
-def ideal_run(flip=None, drop_se=None, overlap=None, disturb=None):
-    """Vectors of a macro that does exactly what the function sequence asks."""
-    accesses = patterns.function_sequence()
+def ideal_run(flip=None, drop_se=None, overlap=None, disturb=None, sequence=patterns.function_sequence):
+    """Vectors of a macro that does exactly what the sequence asks."""
+    accesses = sequence()
     stop = patterns.rising_edge_ns(patterns.last_cycle(accesses)) + 5
     time = np.arange(0, stop * 1e-9, STEP)
     ns = time * 1e9
@@ -209,6 +209,55 @@ def test_planted_offsets_must_be_four_numbers():
     with pytest.raises(cf.MeasureError):
         cf.parse_planted("40,-20,x,20")
     assert cf.parse_planted("40,-20,-40,20") == [40.0, -20.0, -40.0, 20.0]
+
+
+def test_offsets_sequence_reads_both_values_in_every_column():
+    print("check_function: planted-offset sequence")
+    accesses = patterns.function_offsets_sequence()
+    reads = [access for access in accesses if access.operation == "read"]
+    written = {access.address: access.data for access in accesses if access.operation == "write"}
+    seen = {(patterns.word_column(access.address), access.data) for access in reads}
+    assert seen == {(column, data) for column in range(4) for data in (0x0, 0xF)}
+    assert all(written[access.address] == access.data for access in reads)
+    assert all(reads[index].data == 0xF ^ reads[index - 1].data for index in range(1, len(reads)))
+    assert reads[0].data == 0xF
+    memory = cf.initial_memory()
+    for address, data in written.items():
+        for bit, cell in enumerate(cf.word_cells(address)):
+            assert memory[cell] != (data >> bit) & 1
+
+
+def test_offsets_run_is_judged_on_its_own_sequence(tmp_path):
+    fast, slow, accesses = ideal_run(sequence=patterns.function_offsets_sequence)
+    figures = cf.measure(run_folder(tmp_path, fast, slow), VDD, accesses, planted=[12, -6, -12, 6])
+    assert figures["bit_errors"] == 0
+    assert figures["cell_errors"] == 0
+    # codes 5, -3, 0 and -31 miss amplifier 3's sign and the size order of amplifiers 0 and 2
+    assert figures["code_errors"] == 3
+    read_cycle = next(access.cycle for access in accesses if access.operation == "read")
+    fast, _, _ = ideal_run(flip=(read_cycle, 3), sequence=patterns.function_offsets_sequence)
+    assert cf.bit_errors(fast, accesses, VDD) == 1
+    # judged against the whole function sequence, the short run loses every read
+    whole = patterns.function_sequence()
+    assert cf.bit_errors(fast, whole, VDD) == patterns.expected_bits(whole)
+
+
+def test_arguments_choose_the_sequence():
+    assert cf.parse_arguments([]) == (patterns.function_sequence, None)
+    sequence, planted = cf.parse_arguments(["--planted", "12,-6,-12,6", "--sequence", "function_offsets"])
+    assert sequence is patterns.function_offsets_sequence
+    assert planted == [12.0, -6.0, -12.0, 6.0]
+    for arguments in (["--sequence", "checkerboard"], ["--sequence"], ["--planted", "12,-6"], ["12,-6,-12,6"]):
+        with pytest.raises(cf.MeasureError):
+            cf.parse_arguments(arguments)
+
+
+def test_command_fails_with_an_unknown_sequence(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "check_function.py"),
+                             "--sequence", "checkerboard"], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "checkerboard" in result.stderr
 
 
 def test_initial_memory_matches_the_array_ic_file():

@@ -11,6 +11,7 @@ GENERATORS = [
     (["tools/make_array.py", "--save", "{out}"], "benches/array_save.spice"),
     (["tools/make_core.py", "{out}"], "circuit/sram_core.spice"),
     (["tools/make_stimulus.py", "function", "{out}"], "benches/function_stimulus.spice"),
+    (["tools/make_stimulus.py", "function_offsets", "{out}"], "benches/function_offsets_stimulus.spice"),
     (["tools/make_stimulus.py", "read", "{out}"], "benches/read_stimulus.spice"),
     (["tools/make_stimulus.py", "standby", "{out}"], "benches/standby_stimulus.spice"),
 ]

@@ -67,6 +67,8 @@ def pwl_lines(name, points):
 def stimulus(bench):
     if bench == "function":
         accesses, cs_before_ready = patterns.function_sequence(), False
+    elif bench == "function_offsets":
+        accesses, cs_before_ready = patterns.function_offsets_sequence(), False
     elif bench == "read":
         accesses, cs_before_ready = patterns.read_sequence(), True
     else:
@@ -101,7 +103,7 @@ def stimulus(bench):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["function", "read", "standby"])
+    parser.add_argument("bench", choices=["function", "function_offsets", "read", "standby"])
     parser.add_argument("output")
     arguments = parser.parse_args()
     print(f"make_stimulus: writing {arguments.output}", file=sys.stderr)
