@@ -160,15 +160,17 @@ means the item stands in ``signoff/pending``.
      - With identical amplifiers, swapped TP/TN buses between amplifiers
        pass the whole-macro runs.
      - serious
-     - The function sequence runs at ss_cold with planted offsets of +40,
-       -20, -40 and +20 mV on the four amplifiers. Because the differential
-       at SE (217 mV at ss_cold) is larger than these offsets, bit errors
-       alone would not show a swap, so the bench also requires every code to
-       cancel its offset in sign and in order of size.
+     - The function_offsets bench plants offsets of both signs and two sizes
+       (12 and 6 fF on one integration node) on the four amplifiers at
+       ss_cold. After calibration it writes and reads a word of each value
+       in every column position. Because the differential at SE is larger
+       than these offsets, bit errors alone would not show a swap, so the
+       bench also requires every code to cancel its offset in sign and in
+       order of size.
      - rows ``function_offsets`` and ``function_offsets_codes``: 0 bit
-       errors and codes 21, -11, -21 and 11 at ss_cold (schematic);
-       ``tests/test_check_function.py`` shows that swapped or reversed buses
-       give code errors
+       errors and codes 10, -4, -10 and 4 at ss_cold (schematic,
+       ``signoff sim`` of the bench alone); ``tests/test_check_function.py``
+       shows that swapped or reversed buses give code errors
    * - S2
      - The access clock is timed against the flip-flop's clock-to-output
        only, not the routed clock tree and output wires.

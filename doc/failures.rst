@@ -403,3 +403,30 @@ faster but moved the access-clock margin at tt from 236 to 189 ps, because
 the output that settles last is found later on the coarser grid. The bench
 keeps its 10 ps step and gains only the device bypass, which changed no
 figure at 100 ps.
+
+Coarser time steps in the function bench
+----------------------------------------
+
+ngspice cuts the transient tolerance trtol from 7 to 1 when a circuit holds
+XSPICE devices, as the co-simulated logic and its bridges are. A scratch copy
+of the function bench with ``.option xtrtol=7``, which keeps trtol at 7, ran
+in 10.4 minutes at tt against 21.4 for the unchanged deck (``signoff sim``
+alone, schematic). Calibration then set all four codes to -3 in place of 0,
+``ready_ns`` moved from 172.49 to 172.638 and ``bitline_shortfall_mv`` from
+0.0469 to 0.274. The coarser steps act as an offset on every amplifier alike,
+so the bench keeps ngspice's tolerance for XSPICE circuits and its own time
+step.
+
+Run minutes that include a wait for a core
+------------------------------------------
+
+signoff writes a run's command file when it queues the run, and its post
+script's when the run ends, not when either starts. ``tools/run_times.py``
+counts from the command file to the last file of the run, so a run that
+waited for a free core, or whose post script did, is charged with the wait.
+In ``signoff sim signoff/tatsensecal.toml decoder logic snm --corner tt
+--samples 2 -j 1``, decoder's first sample showed 7.9 minutes, of which
+ngspice ran 3.8, and the run at tt also showed 7.9 minutes because its post
+script waited for that sample. The script is unchanged. The run times given
+for single runs alone carry no wait, and the minutes of queued runs in a
+whole ``signoff run`` should be read as an upper bound.

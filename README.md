@@ -317,14 +317,24 @@ ranges, outside CI (about two hours on five cores; results in
 
 Every ngspice run uses one thread. After the sign-off runs, `make test` prints
 the minutes of every simulation run, from its command file to the last file
-it wrote (`tools/run_times.py`). The table below comes from `.ci/run` on a
-fresh clone of the project, which took 61 minutes of wall time on 8 cores
-and gave the same results table as above. For its first minutes the
-amplifier's configuration ran beside the macro's, so 10 runs shared the 8
-cores and those runs' minutes overstate their CPU time a little. The function
-runs are the longest, at 25 to 30 minutes, and the function run with planted
-offsets at ss_cold starts only after the other function runs, so it sets the
-wall time.
+it wrote (`tools/run_times.py`). signoff writes a command file when it queues
+a run, so the minutes of a run that waited for a free core, or whose post
+script waited, include the wait (see `doc/failures.rst`).
+
+signoff starts a bench's runs when the first row that names it comes up, the
+locked rows first. In `signoff sim signoff/tatsensecal.toml decoder logic snm`
+the runs started in the order snm, logic, decoder, which is the order of their
+first rows and neither the order of the benches nor that of the command line.
+Among the project's own rows, the planted-offset rows therefore come first.
+
+The table below comes from `.ci/run` on a fresh clone of the project, which
+took 61 minutes of wall time on 8 cores and gave the same results table as
+above. It was made before the planted-offset bench got its own short sequence.
+For its first minutes the amplifier's configuration ran beside the macro's, so
+10 runs shared the 8 cores and those runs' minutes overstate their CPU time a
+little. The function runs are the longest, at 25 to 30 minutes, and the
+function run with planted offsets at ss_cold started only after the other
+function runs, so it set the wall time.
 
 | Configuration | Bench | Corner | Runs | Minutes |
 |---|---|---|---|---|
@@ -369,9 +379,26 @@ five at a time) took 0.3 to 0.4 minutes a column run, 0.5 to 0.7 minutes for
 2.5 to 3.5 minutes a sense run and 9 to 13 minutes an offset run with five
 samples.
 
-The function runs at tt and ss_cold are above the budget of 25 CPU-minutes a
-corner, and the whole of `.ci/run` is above 40 minutes. Both stand in the
-pending list.
+The planted-offset bench now runs calibration and then writes and reads a word
+of each value in every column position, 41 cycles in place of the function
+sequence's 161. The runs below were made alone with `signoff sim
+signoff/tatsensecal.toml BENCH --corner C -j 1 --out build/signoff/NAME`, on the
+schematic, at most two at a time beside other simulations on the 8 cores.
+Their minutes carry no queue wait, and ngspice ran at a full core throughout.
+
+| Run | Bench | Corner | Minutes | Figures |
+|---|---|---|---|---|
+| base_tt | function | tt | 21.4 | 0 bit errors, codes 0, 0, 0, 0 |
+| base_ss_cold | function | ss_cold | 23.1 | 0 bit errors, codes 0, 0, 0, 0 |
+| offsets_ss_cold | function_offsets | ss_cold | 6.2 | 0 bit errors, codes 10, -4, -10, 4, 0 code errors |
+
+Alone, the function runs at tt and ss_cold are inside the budget of 25
+CPU-minutes a corner, but not at the 20 minutes that would leave room for the
+extracted amplifiers. Every node that the function bench saves is read by
+`benches/check_function.py`, and its time steps stay as they are (see
+`doc/failures.rst`). The whole of `.ci/run` has not been repeated since the
+planted-offset bench was shortened, so its wall time against the 40-minute
+budget is not measured. Both budgets stand in the pending list.
 
 ## Notes
 
