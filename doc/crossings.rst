@@ -17,10 +17,11 @@ writes every run's output to ``build/crossings/summary.txt``. The rows of
 specification holds at tt only (read energy, the largest data-line
 differential) is shown there for information.
 
-Every figure below comes from the schematic. The macro's benches simulate the
-schematic of the sense amplifier, because the extracted amplifier does not
-yet decide within the firing window at the slow corners (see the design
-failures).
+Every figure below comes from runs in which the macro's benches simulated the
+schematic of the sense amplifier, before its extracted netlist went into the
+macro, except the read at ff_hot_low, which was run again with the four drawn
+amplifiers (see the end of the read section). The other crossings have not
+been run again with the drawn amplifiers.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -157,10 +158,13 @@ the first access on.
      - 58, -27
 
 Every read is right at every crossing, and every line stays within 100 mV of
-the supplies. One row is missed: the smallest data-line split at SE is
-38.3 mV at ff_hot_low, against 40 mV. Its cause was not analysed further.
-The largest split at tt is 116 mV against 120 mV, so the timer cannot simply
-be lengthened, and the case stands in the pending list.
+the supplies. One row was missed with the schematic amplifier: the smallest
+data-line split at SE was 38.3 mV at ff_hot_low, against 40 mV. With the four
+drawn amplifiers in the macro (``signoff sim crossings/crossings.toml read
+--corner ff_hot_low``, extracted amplifiers) the same read gives a split of
+48.1 to 56.1 mV, so the row is met there. That run read every bit and cell
+right, with an access of 1.39 ns, 3.28 pJ, a half-selected swing of 113 mV and
+lines 60 mV above vdd and 36 mV below ground.
 
 At the other crossings the largest split (157 to 194 mV at the cold and
 slow crossings) and the energy (up to 3.66 pJ at 1.98 V and 125 C with high

@@ -43,11 +43,12 @@ means the item stands in ``signoff/pending``.
      - Trim step with the input gates at VDD and a switch as tail: Id/gm of
        0.4 to 0.7 V makes one unit worth 11 to 17 mV.
      - serious
-     - Current-limiting tail (a 0.42/0.3 device with its gate at VDD),
-       input pair 4.0/0.5 at gm/Id of 8 to 13 /V over the corners (sense
-       bench ``pair_gmid``), integration nodes of 24 to 27 fF, most of it
-       the off units' own load, and a least significant bit of about half a
-       unit.
+     - Current-limiting tail (a device with its gate at VDD, now 1.26/0.3),
+       input pair 4.0/0.5 at gm/Id of 5.2 to 8.8 /V over the corners (sense
+       bench on the schematic, run from a scratch copy that still probed the
+       input device; the bench in the repository names no device, so that it
+       runs on the extracted amplifier), and a least significant bit of about
+       half a unit.
      - offset bench ``step_mv`` over all 62 adjacent pairs at the five
        corners
    * - R4

@@ -373,7 +373,9 @@ step scales with Id/gm. The redesigned 4.0/0.5 pair runs at 7.7 /V at ff_hot,
 9.8 /V at tt and sf_hot, 10.8 /V at ss_hot and 12.9 /V at ss_cold (sense
 bench, schematic). The lower gm/Id widens the trim range where the MIM is
 low, and the largest step is 4.3 mV against 8 mV, so the floor is dropped
-from the plan and the step is judged directly.
+from the plan and the step is judged directly. The faster amplifier that the
+drawn wiring needed (below) runs its pair at 80 uA a side at tt, with gm/Id of
+5.2 /V at ff_hot, 6.7 /V at tt and 8.8 /V at ss_cold (sense bench, schematic).
 
 
 Extracted sense amplifier too slow for the firing window
@@ -448,10 +450,12 @@ Data-line split short at ff_hot_low
 -----------------------------------
 
 At the crossing ff_hot_low (ff, 1.62 V, 125 C, passives low) the smallest
-data-line split at SE is 38.3 mV, against 40 mV (read bench, schematic, make
-crossings). The cause was not analysed. The largest split at tt is 116 mV
-against 120 mV, so lengthening the timer would miss the upper row, and the
-case stands in the pending list.
+data-line split at SE was 38.3 mV, against 40 mV (read bench, schematic
+amplifier, make crossings). The cause was not analysed. The largest split at
+tt was 116 mV against 120 mV, so lengthening the timer would have missed the
+upper row. With the drawn amplifiers and the doubled SE driver the same read
+gives 48.1 mV at ff_hot_low and 119 mV at most at tt (read bench, extracted
+amplifiers), so both rows are met.
 
 Bench time-outs on a shared machine
 -----------------------------------

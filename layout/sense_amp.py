@@ -72,8 +72,9 @@ TRIM = {
 
 # MIM units, drawn side in um. Every unit has its top plate (met4) on its switch and its bottom plate (met3) on
 # the integration node, so the units of a side share one met3 plate and sit at the least capm spacing.
-# The dummy ring has a met3 plate of its own on VSS, with both plates of every dummy tied to it, so it keeps
-# capm.11's 1.34 um from the node plate and adds nothing to the node.
+# The dummy ring has a met3 plate of its own on VSS, with both plates of every ring dummy tied to it, so it keeps
+# capm.11's 1.34 um from the node plate and adds nothing to the node. A dummy inside the array has both plates
+# on the node.
 UNIT_SIDE = 1.0
 UNIT_PITCH = 1.84
 RING_SIDE = 2.7           # unit to ring unit, left and right

@@ -53,10 +53,11 @@ A read or write before READY is ignored and Q stays unchanged.
 
 ## Results
 
-Every macro figure below comes from the schematic, with junction areas and
-estimated wire loads, including the sense amplifiers: the amplifier is drawn
-(see the next section), but its extracted netlist is too slow for the firing
-window at the slow corners, so the macro's benches simulate its schematic.
+Every macro bench simulates the four sense amplifiers with their trim arrays
+from the extracted netlist of their layout (see the next section). The rest of
+the macro is schematic, with junction areas and estimated wire loads. signoff
+labels a figure by the least drawn part of a run, so the macro's rows read "on
+the schematic". The snm bench simulates the bitcell alone.
 The logic runs in ngspice as one Icarus co-simulation, which draws no
 current, so the read energy and standby leakage leave out the logic's own
 flip-flops and gates. They include the kit cells at the logic boundary (pin
@@ -174,109 +175,92 @@ them between two VSS shields. Each integration node rises on met3 from its reset
 drain to its trim array and reaches its detector in the latch band by a link.
 
 The latch band holds everything that touches a latch node, so latch_p and
-latch_n never leave it. Its NMOS row has two strips that meet at the axis, each
-with a clear device, one finger of each latch NMOS and a dummy, so the latch pair
-is interdigitated across the axis. Above them the PMOS row holds detect_p, the
-latch PMOS pair between dummies, and detect_n. Each side's sense inverter and
-read NAND gate stand next to this core, and the SE inverter stands on the INP
-side only. The latch nodes take the lowest tracks, between VSS shields, and se_b
-lies above them with a VSS shield on either side. The logic band holds only the
-two NAND latches, on the axis, and sense_pb, sense_nb, set_b and clear_b reach it
-by links.
+latch_n never leave it. Its NMOS row has two strips that meet at the axis. Each
+holds a clear device and two fingers of each latch NMOS, so the four fingers of
+each latch device are interdigitated across the axis (common centroid). Above
+them the PMOS row holds detect_p, the latch PMOS pair between dummies, and
+detect_n. Each side's sense inverter and read NAND gate stand next to this core,
+and the SE inverter stands on the INP side only. The latch nodes take the lowest
+tracks, between VSS shields, and se_b lies above them with a VSS shield on
+either side. The logic band holds only the two NAND latches, on the axis, and
+sense_pb, sense_nb, set_b and clear_b reach it by links.
 
-Each trim array holds 2 rows of 8 MIM units of 1.0 um at the least capm spacing
-on one met3 plate, which is the integration node. A ring of dummy units
-surrounds it on a met3 plate of its own, and that plate and the top plate of
-every dummy are tied to VSS, so no dummy floats or loads the node. The ring keeps
-1.34 um (capm.11) from the node plate on every side. Each unit's top plate leaves
-on a met4 lane across the ring to its switch and follower in a row above the
-array. The node plate has one via2, in the column nearest the amplifier's riser.
-From there one met2 tap runs under the ring to the followers, whose shared
-sources are joined by a met2 rail below the PMOS contacts. The two series units
-of bit 0 sit on their own plate beside the switch row. The two arrays are mirror
-images about the axis.
+Each trim array holds 2 rows of 11 MIM sites of 1.0 um at the least capm
+spacing on one met3 plate, which is the integration node. Each unit's top
+plate leaves on a met4 lane across the ring to its switch and follower in a row
+above the array, and a lower unit's lane runs up beside the upper unit of its
+own column and of the next. So that no lane runs beside a unit of another bit,
+every column holds one bit, and six sites hold dummies whose two plates are on
+the node (under bits 0 and 1, both units of bit 2 and two units of bit 3). From
+the outer column toward the axis the upper row holds bits 0, 1, 2, 2, 3, 3, 3
+and 4, 4, 4, 4, and the lower row the dummies, one unit of bit 3 and four of
+bit 4. A ring of dummy units surrounds the array on a met3 plate of its own,
+and that plate and the top plate of every ring dummy are tied to VSS. The ring
+keeps 1.34 um (capm.11) from the node plate on every side. The node plate has
+one via2, in the column nearest the amplifier's riser. From there one met2 tap
+runs under the ring to the followers, whose shared sources are joined by a met2
+rail below the PMOS contacts. The two series units of bit 0 sit on their own
+plate beside the switch row. The two arrays are mirror images about the axis.
 
 Every size and count is in the tables at the top of the script: `AMPLIFIER` and
 `TRIM` (kind, width, length, fingers and nets of each device), `UNIT_SIDE`,
 `UNIT_PITCH`, `RING_SIDE` and `RING_GAP`, `ARRAY` with `UNIT_COUNT` (the bit of
-each trim unit), `INPUTS`, `LATCH` and `LOGIC` (the strips, links, shields and
-track order of each band), and `TWINS`. The script stops with a message when the
-fingers or units that it draws differ from the device tables, when a strip does
-not chain, when no track order exists, or when the links between two bands
-cannot be drawn without crossing.
+each trim unit, "." for a dummy on the node), `INPUTS`, `LATCH` and `LOGIC`
+(the strips, links, shields and track order of each band), and `TWINS`. The
+script stops with a message when the fingers or units that it draws differ from
+the device tables, when a strip does not chain, when no track order exists, or
+when the links between two bands cannot be drawn without crossing.
 
 | Check or figure | Result |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and netgen | 152 devices and 18 ports match |
-| Area, `sense_amp.area_um2` | 1668.6 um2 (43.5 x 38.4 um) |
-| Wiring capacitance, `sense_amp.wiring_fF` | 205.7 fF |
+| LVS, Magic and netgen | 168 devices and 18 ports match |
+| Area, `sense_amp.area_um2` | 2183.6 um2 (54.6 x 40.0 um) |
+| Wiring capacitance, `sense_amp.wiring_fF` | 222.5 fF |
 | Planted fault, a trim unit without its top-plate via | caught by LVS |
 
-The wiring of the main nodes, in fF, from the extracted netlist
-(`build/extracted/sense_amp.spice`):
+These come from `signoff run signoff/sense_amp.toml --only drc,lvs,pex`. The
+wiring of the main nodes, in fF, from the extracted netlist of a sense run:
 
-| Node | Total | To VSS | To VDD | To trim top plates | To other nets |
-|---|---|---|---|---|---|
-| integrate_p | 18.4 | 6.5 | 1.8 | 6.3 | 3.7 |
-| integrate_n | 19.0 | 6.5 | 2.3 | 6.3 | 3.9 |
-| latch_p | 8.1 | 4.6 | 0.2 | 0 | 3.3 |
-| latch_n | 8.2 | 4.7 | 0.2 | 0 | 3.2 |
+| Node | Total | To VSS | To VDD | To other nets |
+|---|---|---|---|---|
+| integrate_p | 20.5 | 8.2 | 2.4 | 9.9 |
+| latch_p | 8.9 | 4.8 | 0.2 | 3.9 |
 
-About 13 fF of each integration node lies in the trim array. This was found by
-extracting the trim region alone with Magic in a scratch run. The rest is the
-node's tracks, its riser and its link to the detector. Each latch node carries
-1.4 fF to the other.
+Each latch node carries 1.8 fF to the other.
 
-The sense bench was run on the schematic (`signoff sim signoff/tatsensecal.toml
-sense --corner C`) and on the extracted amplifier, with a scratch copy of that
-configuration whose `sense_amp` cell takes `layout = "build/layout/sense_amp.gds"`
-(`--out build/signoff/ext_C`). On the extracted netlist the bench prints its
-figures and then stops, because its probe of the input pair names the
-schematic's device.
+Every macro bench simulates the extracted amplifier, because the `sense_amp`
+cell of `signoff/tatsensecal.toml` names its layout. The sense bench (`signoff
+sim signoff/tatsensecal.toml sense --corner C`) gives these figures with a
+40 mV split; the schematic rows come from the same command with `--schematic`.
 
 | Corner | Netlist | SE to OUT | SE to DEC | Energy a firing | Sense errors |
 |---|---|---|---|---|---|
-| tt | schematic | 961 ps | 944 ps | 183 fJ | 0 |
-| tt | extracted | 1768 ps | 1746 ps | 353 fJ | 0 |
-| ss_hot | schematic | 1623 ps | 1593 ps | 147 fJ | 0 |
-| ss_hot | extracted | no decision in the window | | 272 fJ | 12 |
+| tt | schematic | 615 ps | 616 ps | 251 fJ | 0 |
+| tt | extracted | 1085 ps | 1086 ps | 450 fJ | 0 |
+| ss_hot | schematic | 988 ps | 984 ps | 204 fJ | 0 |
+| ss_hot | extracted | 1740 ps | 1741 ps | 356 fJ | 0 |
+| ss_cold | extracted | 1627 ps | 1624 ps | 370 fJ | 0 |
 
-The schematic figures come from `build/signoff/sch_C` and the extracted ones from
-`build/signoff/ext_C`. At ss_hot the extracted amplifier leaves OUT unchanged in
-the window, and DEC moves only 2.95 ns after SE rises, once SE has fallen.
+The offset bench of the amplifier's configuration (`signoff sim
+signoff/sense_amp.toml offset --corner C`) simulates the extracted amplifier
+with the column around it drawn from kit devices. Without samples it walks
+every pair of adjacent codes:
 
-The offset bench (`signoff sim signoff/sense_amp.toml offset --corner C --out
-build/signoff/off_C`) always simulates the extracted amplifier, with the column
-around it drawn from kit devices. It was run without samples:
+| Corner | Residual offset | Largest trim step | Range beyond the offset |
+|---|---|---|---|
+| tt | 1.41 mV | 5.10 mV | 56.1 mV |
+| ss_cold | 0.09 mV | 4.30 mV | 70.0 mV |
+| ss_hot | 0.09 mV | 4.60 mV | 65.7 mV |
+| ff_hot | 0.09 mV | 5.45 mV | 32.1 mV |
+| sf_hot | 1.41 mV | 4.85 mV | 52.2 mV |
 
-| Corner | Untrimmed offset | Residual offset | Largest trim step | Range beyond the offset |
-|---|---|---|---|---|
-| tt | 0.47 mV | 0.47 mV | 4.15 mV | 41.5 mV |
-| ff_hot | 0.84 mV | 1.41 mV | 4.25 mV | 24.8 mV |
-| ss_hot | bench stops | | | |
-
-At ss_hot the offset bench stops with the decision latch at 1.28 V, between
-logic levels, because the extracted amplifier does not decide within the firing
-window there. At tt and ff_hot the largest trim step stays below 6 mV and the
-range beyond the offset above 10 mV.
-
-The layout does not meet its speed targets yet. At tt the extracted amplifier
-takes 84% longer than the schematic from SE to OUT, against a limit of 25%, and
-1.9 times its energy, and at ss_hot it does not decide within the window. The
-latch nodes carry about 8 fF of wiring each, against 15 fF in the earlier draw
-with one shared channel, and the integration nodes about 19 fF. Scratch runs of
-the sense bench at tt on the draw of commit c7f437b (1832 ps from SE to OUT)
-show where the delay lies. With the latch nodes' wiring capacitors removed from
-its extracted netlist the bench gave 1471 ps, and with the integration nodes'
-removed it gave 1557 ps. Each latch node still reaches its PMOS gates (latch_pn
-or latch_pp, the sense inverter and the read gate) on poly across the latch
-band's channel of nine tracks, three of them VSS shields and one se_b. The
-wiring of the integration nodes is mostly in the trim arrays.
-
-The macro's configuration, `signoff/tatsensecal.toml`, still simulates the
-schematic of `sense_amp`. Its cell takes `layout = "build/layout/sense_amp.gds"`
-to simulate the extracted netlist.
+The extracted amplifier is about 75% slower than its schematic and takes 1.8
+times its energy, because of the wiring on its integration nodes (about 20 fF
+on each) and on its latch nodes. Its speed was
+bought with a wider tail, detectors and latch (see the design failures), and
+the read energy with the four drawn amplifiers is above its limit (see the
+pending list).
 
 ## Getting started
 
