@@ -394,3 +394,57 @@ could not show failing, and which stand as follows.
        amplifier.
      - Not run further. The 20-sample runs give untrimmed offsets up to
        22 mV, so mismatch does reach the amplifier in them.
+
+The faster amplifier and the re-arranged trim array, which let the extracted
+amplifier decide within the firing window, were read by a reviewer who had no
+part in them, against the requirements, the repository's conventions and the
+amplifier's netlist, layout script, benches and configurations. It ran
+nothing. Its findings and their standing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and covering run
+   * - B1
+     - With the extracted amplifiers the read at tt takes 3.53 pJ, so the
+       row ``read_energy`` fails and is not in the pending list, and
+       ``signoff run`` ends in SIGNOFF FAIL.
+     - serious
+     - The row stands in the pending list with its figure and three
+       recorded attempts (design failures); read bench at tt.
+   * - B2
+     - The pending rows ``sense_amp:spec:trim_step`` and
+       ``sense_amp_layout`` no longer hold anything that fails, and signoff
+       fails a pending row under which nothing fails.
+     - serious
+     - Both rows removed; offset bench of the amplifier's configuration at
+       the five corners, and the macro's benches on the extracted amplifier.
+   * - B3
+     - The input pair's size comment gave 9 uA/um and gm/Id of 8 to 13 /V,
+       while the tail now carries about 2.5 times the current, and the sense
+       bench no longer prints ``pair_gmid``.
+     - minor
+     - Comment set to 20 uA/um and 5.2 to 8.8 /V from sense runs on the
+       schematic that still probed the device (see R3).
+   * - B4
+     - stop_mid is contacted on both stop devices in the layout, but the
+       netlist gave it the junction of an uncontacted node.
+     - minor
+     - Junctions of a contacted terminal on both devices.
+   * - B5
+     - The layout script's MIM comment said that every dummy has both plates
+       on the VSS ring plate; the new dummies inside the array have both on
+       the node. The netlist said the integration nodes fall about 1 V; they
+       fall 1.2 to 1.3 V.
+     - minor
+     - Both comments corrected.
+   * - B6
+     - The latch NMOS pair is drawn as four fingers a side, but its netlist
+       instances carry no nf.
+     - minor
+     - Not changed. The input pair is written the same way, LVS merges the
+       fingers, and the drawn fingers are in the layout script's table.
