@@ -439,12 +439,12 @@ enough, the detectors and the latch set the delay. The amplifier now has a
 limit device of 1.26/0.3, a tail switch and stop devices of 1.68/0.15,
 detectors of 4.0/0.35 and latch pairs of 1.68/0.15, drawn with the same
 script (the latch NMOS pair as four fingers a side, interdigitated across the
-axis). Its extracted netlist takes 1050 ps from SE to OUT at tt, 1685 ps at
-ss_hot and 1579 ps at ss_cold with a 40 mV split (sense bench, extracted),
-against 1623 ps for the earlier schematic at ss_hot. The offset bench on the
-extracted amplifier finishes at every corner, with a largest trim step of 5.6
-to 6.0 mV. The macro's configuration now simulates the extracted amplifier in
-every bench.
+axis). With the trim array of the next entry, its extracted netlist takes
+1085 ps from SE to OUT at tt, 1740 ps at ss_hot and 1627 ps at ss_cold with a
+40 mV split (sense bench, extracted), against 1623 ps for the earlier
+schematic at ss_hot. The offset bench on the extracted amplifier finishes at
+every corner. The macro's configuration now simulates the extracted amplifier
+in every bench.
 
 Data-line split short at ff_hot_low
 -----------------------------------
