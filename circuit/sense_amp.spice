@@ -32,10 +32,10 @@ xlatch_pp cross_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 xlatch_pn cross_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xlatch_pp
 xdetect_p latch_p integrate_p cross_p VDD sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-threshold device, least length; turns on 0.4 V below VDD, where a standard PMOS would need 0.8 V. Its current charges the latch node against the drawn wiring, so it is worth its gate load on the integration node
 xdetect_n latch_n integrate_n cross_n VDD sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xdetect_p
-xlatch_np latch_p latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ regeneration; its mismatch is divided by the integration gain, and at 0.84 the drawn wiring slowed it past the window at ss_cold
-xlatch_nn latch_n latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xlatch_np
-xclear_p latch_p se_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the latch while SE is low
-xclear_n latch_n se_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xclear_p
+xlatch_np latch_p latch_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ regeneration; its mismatch is divided by the integration gain. Low threshold, because near balance at ss_cold both latch nodes rise to about 0.85 V, where a standard NMOS barely conducts and the drawn latch resolved only as SE fell
+xlatch_nn latch_n latch_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xlatch_np
+xclear_p latch_p se_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the latch while SE is low; low threshold because it shares the latch NMOS diffusion
+xclear_n latch_n se_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xclear_p
 
 * Decision, low on the side that won
 xsense_pp sense_pb latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; the losing node stays below 0.4 V, under the 0.8 V threshold

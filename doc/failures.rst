@@ -151,6 +151,21 @@ adds its full weight. Bit 0 still adds less than it should at ff_hot
 (code +3 gives 1.2 mV less than code +2), which the schematic does not show.
 The cause was not found.
 
+Drawn latch balanced at ss_cold
+-------------------------------
+
+In the first .ci/run with the drawn amplifiers in the macro, the macro's
+offset bench at ss_cold (run without samples) stopped at code -26 with the
+decision latch at 0.17 V, 1.5 ns after SE fell. Run again alone, the same
+trial (data-line split 64.1 mV, near that code's crossing) showed why: the
+heavily trimmed side holds both integration nodes close, the tail never stops,
+and both latch nodes rise to about 0.85 V and stay there, where the standard
+latch NMOS at -40 C barely conducts. The latch resolved only as SE fell, at
+10.5 ns, and the decision latch caught a short pulse. The latch NMOS pair and
+the clear devices, which share its diffusion, are now low-threshold devices.
+The same trial on the extracted netlist with them resolves 0.7 ns earlier,
+and DEC is set before SE falls.
+
 Read energy with the drawn amplifiers
 -------------------------------------
 

@@ -7,7 +7,8 @@ import os
 
 import gdstk
 
-# Amplifier devices of circuit/sense_amp.spice: kind (n, p, or l for the low-threshold PMOS), total width,
+# Amplifier devices of circuit/sense_amp.spice: kind (n, p, l for the low-threshold PMOS, m for the low-threshold
+# NMOS), total width,
 # length, fingers, drain, gate, source
 AMPLIFIER = {
     "input_p": ("n", 4.0, 0.5, 4, "integrate_p", "INP", "tail"),
@@ -24,10 +25,10 @@ AMPLIFIER = {
     "latch_pn": ("p", 1.68, 0.15, 1, "cross_n", "latch_p", "VDD"),
     "detect_p": ("l", 4.0, 0.35, 2, "latch_p", "integrate_p", "cross_p"),
     "detect_n": ("l", 4.0, 0.35, 2, "latch_n", "integrate_n", "cross_n"),
-    "latch_np": ("n", 1.68, 0.15, 4, "latch_p", "latch_n", "VSS"),
-    "latch_nn": ("n", 1.68, 0.15, 4, "latch_n", "latch_p", "VSS"),
-    "clear_p": ("n", 0.42, 0.15, 1, "latch_p", "se_b", "VSS"),
-    "clear_n": ("n", 0.42, 0.15, 1, "latch_n", "se_b", "VSS"),
+    "latch_np": ("m", 1.68, 0.15, 4, "latch_p", "latch_n", "VSS"),
+    "latch_nn": ("m", 1.68, 0.15, 4, "latch_n", "latch_p", "VSS"),
+    "clear_p": ("m", 0.42, 0.15, 1, "latch_p", "se_b", "VSS"),
+    "clear_n": ("m", 0.42, 0.15, 1, "latch_n", "se_b", "VSS"),
     "sense_pp": ("p", 0.42, 0.15, 1, "sense_pb", "latch_p", "VDD"),
     "sense_pn": ("n", 0.42, 0.15, 1, "sense_pb", "latch_p", "VSS"),
     "sense_np": ("p", 0.42, 0.15, 1, "sense_nb", "latch_n", "VDD"),
@@ -268,7 +269,7 @@ def tap_strip(kind, x0, x1, y0):
 
 
 def row_of(kind):
-    return "n" if kind == "n" else "p"
+    return "n" if kind in ("n", "m") else "p"
 
 
 # Strips of diffusion
@@ -407,7 +408,7 @@ def draw_strip(strip, bottom, facing):
     Returns the met2 stubs (net, x, y of the contact nearest that side) and poly stubs (net, x, y where the stub starts)."""
     x0, top = strip.x0, snap(bottom + strip.w)
     box(DIFF, x0, bottom, x0 + strip.width, top)
-    if strip.kind == "l":
+    if strip.kind in ("l", "m"):
         box(LVTN, x0 - 0.18, bottom - 0.18, x0 + strip.width + 0.18, top + 0.18)
     metal, poly = [], []
     for x, net in strip.columns:
@@ -1126,6 +1127,12 @@ def build(path):
     for other in list(library.cells):
         if other is not top:
             library.remove(other)
+
+    # join low-threshold implants closer than their spacing rule, such as the two latch strips at the axis
+    implants = top.get_polygons(layer=LVTN[0], datatype=LVTN[1])
+    top.filter([LVTN], remove=True)
+    grown = gdstk.offset(implants, 0.19, join="miter", layer=LVTN[0], datatype=LVTN[1])
+    top.add(*gdstk.offset(grown, -0.19, join="miter", layer=LVTN[0], datatype=LVTN[1]))
     places = {}
     for band in bands:
         for net, (x, y) in band.places().items():
