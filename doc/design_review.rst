@@ -195,8 +195,9 @@ means the item stands in ``signoff/pending``.
 
 The cases D1 to D8 come from a review of the design as first built and from
 the read bench's waveforms at tt, ss_cold and ss_hot. Every macro figure in
-this table comes from the schematic, because the macro's benches still
-simulate the schematic of the sense amplifier. Figures marked "extracted"
+this table comes from runs with the schematic of the sense amplifier, made
+before its extracted netlist went into the macro's benches. The figures with
+the drawn amplifiers are in the README's results table, from .ci/run. Figures marked "extracted"
 come from the offset bench of ``signoff/sense_amp.toml`` on the amplifier
 drawn by ``layout/sense_amp.py``.
 

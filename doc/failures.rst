@@ -169,8 +169,8 @@ and DEC is set before SE falls.
 Read energy with the drawn amplifiers
 -------------------------------------
 
-With the four drawn amplifiers in the macro, the read at tt takes 3.53 pJ
-(read bench, extracted amplifiers, logic left out), of which 1.47 pJ is the
+With the four drawn amplifiers in the macro, the read at tt takes 3.55 pJ
+(read bench, extracted amplifiers, logic left out), of which 1.50 pJ is the
 sense domain, against 0.56 pJ with the earlier schematic. The earlier draw
 alone took 0.35 pJ a firing against 0.18 pJ for its schematic (sense bench at
 tt, large split), and the faster amplifier takes 0.44 pJ. Most of it is the
@@ -194,7 +194,7 @@ firing with the large split) did not bring the firing's energy down enough.
    1.39 V instead of 1.29 V before the slower latch decides, so the firing
    took 0.45 pJ.
 
-The row ``read_energy`` stands in the pending list with 3.53 pJ. Less of it
+The row ``read_energy`` stands in the pending list with 3.55 pJ (.ci/run). Less of it
 needs less capacitance on the integration nodes (a trim unit whose off state
 loads the node less than 1.2 fF, and shorter node wiring in the trim array)
 or a shorter access device, whose gates make most of the wordline's load.

@@ -72,48 +72,48 @@ rows, of the worst figure.
 |---|---|---|---|---|---|---|---|
 | Bit errors: calibration, checkerboard in every word, inverse on one row (typical) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Bit errors: calibration, checkerboard in every word, inverse on one row (every corner) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Residual sense-amplifier offset at the code calibrated at the same corner | at most 8 | 3.656 | mV | ss_cold sample 14 | 0.094 | 3.656 | met on the schematic |
-| Largest offset step between adjacent trim codes | at most 8 | 4.3 | mV | ss_cold | 2.45 | 4.3 | met on the schematic |
-| Trim range left beyond the untrimmed offset of the sample | at least 0 | 23.125 | mV | ff_hot sample 20 | 23.125 | 72.625 | met on the schematic |
-| Sense-amplifier offset before trim (reported) | no limit | 1.594 | mV | tt sample 1 | 0.281 | 22.031 | measured on the schematic (stretch) |
-| Read access, wordline rise to valid output | at most 5 | 1.9383 | ns | ss_hot | 1.7033 | 1.9383 | met on the schematic |
-| Read access, wordline rise to valid output (stretch) | at most 3 | 1.9383 | ns | ss_hot | 1.7033 | 1.9383 | met on the schematic (stretch) |
-| Energy per read access | at most 3 | 2.4309 | pJ | tt | 2.4309 | 2.4309 | met on the schematic |
+| Residual sense-amplifier offset at the code calibrated at the same corner | at most 8 | 6.844 | mV | ff_hot sample 5 | 0.094 | 6.844 | met on the schematic |
+| Largest offset step between adjacent trim codes | at most 8 | 5.3 | mV | ff_hot | 4.25 | 5.3 | met on the schematic |
+| Trim range left beyond the untrimmed offset of the sample | at least 0 | 7.188 | mV | ff_hot sample 3 | 7.188 | 71.125 | met on the schematic |
+| Sense-amplifier offset before trim (reported) | no limit | 7.219 | mV | tt sample 1 | 0.094 | 23.906 | measured on the schematic (stretch) |
+| Read access, wordline rise to valid output | at most 5 | 2.1905 | ns | ss_hot | 1.9861 | 2.1905 | met on the schematic |
+| Read access, wordline rise to valid output (stretch) | at most 3 | 2.1905 | ns | ss_hot | 1.9861 | 2.1905 | met on the schematic (stretch) |
+| Energy per read access | at most 3 | 3.5549 | pJ | tt | 3.5549 | 3.5549 | missed on the schematic |
 | Read static noise margin, worst mismatch sample, schematic | at least 80 | 279.96 | mV | sf_hot sample 18 | 279.96 | 438.5 | met on the schematic |
-| Standby leakage of the whole macro, schematic | at most 200 | 118.95 | nA | tt | 118.95 | 118.95 | met on the schematic |
-| Standby leakage of the whole macro at 125 C (stretch) | at most 5000 | 7019.7 | nA | tt temp=125 | 7019.7 | 7019.7 | missed on the schematic (stretch) |
+| Standby leakage of the whole macro, schematic | at most 200 | 192.87 | nA | tt | 192.87 | 192.87 | met on the schematic |
+| Standby leakage of the whole macro at 125 C (stretch) | at most 5000 | 10158 | nA | tt temp=125 | 10158 | 10158 | missed on the schematic (stretch) |
 | Model against transistors: bitline differential at sense enable | at most 15 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking logic bench | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs left unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Write margin, bitline level that still flips the cell, worst mismatch sample, schematic | at least 200 | 564.68 | mV | ss_hot sample 15 | 564.68 | 715.11 | met on the schematic |
-| Reads of the decoder bench whose data-line split at SE has the wrong sign | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
-| Writes of the decoder bench that leave the cell unflipped | at most 0 | 0 | writes | tt | 0 | 0 | met on the schematic |
-| Access clock rise less the last logic output to settle, with a clock-tree buffer and an output buffer | at least 0 | 219.98 | ps | ff_hot | 219.98 | 415.73 | met on the schematic |
-| Wordline rise to SE, smallest of three reads; the wordline must reach 90% of vdd for the figure to exist | at least 0 | 168.13 | ps | ff_hot | 168.13 | 405.95 | met on the schematic |
 | Bit errors with planted amplifier offsets from 12 and 6 fF on one integration node, both signs | at most 0 | 0 | bits | ss_cold | 0 | 0 | met on the schematic |
 | Amplifiers whose calibrated code does not cancel their planted offset | at most 0 | 0 | amplifiers | ss_cold | 0 | 0 | met on the schematic |
 | Most wordlines above vdd/2 at one time, function sequence | at most 1 | 1 | wordlines | tt | 1 | 1 | met on the schematic |
 | Q transitions during calibration and writes, before the first read | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | Bit errors of the read sequence of mixed words | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Cells that differ from the words written, at the end of every access of the read sequence | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
-| Highest bitline or data line above vdd, from the first access to the end of the read sequence | at most 100 | 86.702 | mV | ff_hot | 57.568 | 86.702 | met on the schematic |
-| Lowest bitline or data line, from the first access to the end of the read sequence | at least -100 | -46.214 | mV | ff_hot | -46.214 | -27.428 | met on the schematic |
-| Smallest data-line differential at SE, over every read and bit | at least 40 | 50.944 | mV | ff_hot | 50.944 | 172.31 | met on the schematic |
-| Largest data-line differential at SE, over every read and bit | at most 120 | 116.03 | mV | tt | 116.03 | 116.03 | met on the schematic |
-| Energy per read access with the logic left out, against the budget that leaves room for the logic | at most 2 | 2.4309 | pJ | tt | 2.4309 | 2.4309 | missed on the schematic |
+| Highest bitline or data line above vdd, from the first access to the end of the read sequence | at most 100 | 73.006 | mV | ff_hot | 47.099 | 73.006 | met on the schematic |
+| Lowest bitline or data line, from the first access to the end of the read sequence | at least -100 | -45.878 | mV | ff_hot | -45.878 | -27.29 | met on the schematic |
+| Smallest data-line differential at SE, over every read and bit | at least 40 | 60.775 | mV | ff_hot | 60.775 | 177.46 | met on the schematic |
+| Largest data-line differential at SE, over every read and bit | at most 120 | 119.08 | mV | tt | 119.08 | 119.08 | met on the schematic |
+| Energy per read access with the logic left out, against the budget that leaves room for the logic | at most 2 | 3.5549 | pJ | tt | 3.5549 | 3.5549 | missed on the schematic |
+| Write margin, bitline level that still flips the cell, worst mismatch sample, schematic | at least 200 | 564.68 | mV | ss_hot sample 15 | 564.68 | 715.11 | met on the schematic |
+| Reads of the decoder bench whose data-line split at SE has the wrong sign | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
+| Writes of the decoder bench that leave the cell unflipped | at most 0 | 0 | writes | tt | 0 | 0 | met on the schematic |
+| Access clock rise less the last logic output to settle, with a clock-tree buffer and an output buffer | at least 0 | 219.98 | ps | ff_hot | 219.98 | 415.73 | met on the schematic |
+| Wordline rise to SE, smallest of three reads; the wordline must reach 90% of vdd for the figure to exist | at least 0 | 189.65 | ps | ff_hot | 189.65 | 448.06 | met on the schematic |
 
 The read bench gives these figures at each corner in the same run.
 
 | Corner | Access (ns) | Energy (pJ) | Data-line split at SE, least and most (mV) | Half-selected swing (mV) | Highest above vdd and lowest (mV) |
 |---|---|---|---|---|---|
-| tt | 1.14 | 2.43 | 95.9, 116.0 | 173 | 75.7, -36.6 |
-| ss_cold | 1.70 | 1.95 | 172.3, 194.4 | 199 | 57.6, -27.4 |
-| ss_hot | 1.94 | 1.98 | 74.7, 88.1 | 117 | 63.5, -34.3 |
-| ff_hot | 0.89 | 3.67 | 50.9, 63.9 | 149 | 86.7, -46.2 |
-| sf_hot | 1.46 | 2.00 | 53.4, 64.1 | 140 | 66.1, -35.2 |
+| tt | 1.34 | 3.55 | 105.7, 119.1 | 172 | 62.3, -36.4 |
+| ss_cold | 1.99 | 2.79 | 177.5, 194.9 | 199 | 47.1, -27.3 |
+| ss_hot | 2.19 | 2.89 | 82.2, 92.9 | 117 | 54.0, -34.0 |
+| ff_hot | 1.03 | 5.23 | 60.8, 69.5 | 149 | 73.0, -45.9 |
+| sf_hot | 1.70 | 2.88 | 63.6, 71.7 | 141 | 55.3, -34.9 |
 
 The read bench takes each block's energy from its own supply source. At tt
 the largest read (the first, with Q rising on bits 0 and 2) splits as
@@ -121,14 +121,23 @@ follows.
 
 | Supply domain | Blocks | Energy (pJ) |
 |---|---|---|
+| VDD_SENSE | four drawn sense amplifiers with their trim arrays, extracted | 1.50 |
 | VDD_DECODER | access clock, predecode, wordline drivers, selects, precharge and write-pulse drivers | 1.02 |
-| VDD_SENSE | four sense amplifiers with their trim arrays | 0.56 |
-| VDD_BOUNDARY | kit cells at the logic boundary | 0.25 |
-| VDD_TIMER | replica delay, replica row and SE driver | 0.23 |
+| VDD_TIMER | replica delay, replica row and SE driver | 0.35 |
+| VDD_BOUNDARY | kit cells at the logic boundary | 0.32 |
 | VDD_ARRAY | bitcells, bitline precharge and equalizers | 0.21 |
-| VDD_COLUMN | column muxes, write drivers, data-line precharge | 0.11 |
+| VDD_COLUMN | column muxes, write drivers, data-line precharge | 0.10 |
 | VDD_OUTPUT | Q buffers | 0.06 |
-| all | | 2.43 |
+| all | | 3.55 |
+
+The read energy is above its 3 pJ limit with the drawn amplifiers. With the
+schematic of the earlier amplifier the same read took 2.43 pJ. Each drawn
+amplifier's integration nodes carry about 20 fF of wiring, and the amplifier
+had to grow to decide within the firing window with it (see the design
+failures). Standby leakage rose from 119 to 193 nA at tt and 27 C, against
+200 nA. The likely path, not measured device by device, is the wider
+low-threshold detectors, which stand off with their full drain voltage while
+the latch is cleared.
 
 `signoff/pending` lists every row that is not met yet with its best figure,
 and every part that is not built. The crossings of the specification's ranges
@@ -219,7 +228,7 @@ when the links between two bands cannot be drawn without crossing.
 | Wiring capacitance, `sense_amp.wiring_fF` | 222.5 fF |
 | Planted fault, a trim unit without its top-plate via | caught by LVS |
 
-These come from `signoff run signoff/sense_amp.toml --only drc,lvs,pex`. The
+These come from `signoff run signoff/sense_amp.toml` in `.ci/run`. The
 wiring of the main nodes, in fF, from the extracted netlist of a sense run:
 
 | Node | Total | To VSS | To VDD | To other nets |
@@ -236,24 +245,24 @@ sim signoff/tatsensecal.toml sense --corner C`) gives these figures with a
 
 | Corner | Netlist | SE to OUT | SE to DEC | Energy a firing | Sense errors |
 |---|---|---|---|---|---|
-| tt | schematic | 615 ps | 616 ps | 251 fJ | 0 |
-| tt | extracted | 1085 ps | 1086 ps | 450 fJ | 0 |
-| ss_hot | schematic | 988 ps | 984 ps | 204 fJ | 0 |
-| ss_hot | extracted | 1740 ps | 1741 ps | 356 fJ | 0 |
-| ss_cold | extracted | 1627 ps | 1624 ps | 370 fJ | 0 |
+| tt | schematic, standard-threshold latch NMOS | 615 ps | 616 ps | 251 fJ | 0 |
+| tt | extracted | 1077 ps | 1077 ps | 449 fJ | 0 |
+| ss_hot | schematic, standard-threshold latch NMOS | 988 ps | 984 ps | 204 fJ | 0 |
+| ss_hot | extracted | 1728 ps | 1727 ps | 355 fJ | 0 |
+| ss_cold | extracted, standard-threshold latch NMOS | 1627 ps | 1624 ps | 370 fJ | 0 |
 
 The offset bench of the amplifier's configuration (`signoff sim
 signoff/sense_amp.toml offset --corner C`) simulates the extracted amplifier
 with the column around it drawn from kit devices. Without samples it walks
-every pair of adjacent codes:
+every pair of adjacent codes. These figures come from `.ci/run`:
 
 | Corner | Residual offset | Largest trim step | Range beyond the offset |
 |---|---|---|---|
-| tt | 1.41 mV | 5.10 mV | 56.1 mV |
-| ss_cold | 0.09 mV | 4.30 mV | 70.0 mV |
-| ss_hot | 0.09 mV | 4.60 mV | 65.7 mV |
-| ff_hot | 0.09 mV | 5.45 mV | 32.1 mV |
-| sf_hot | 1.41 mV | 4.85 mV | 52.2 mV |
+| tt | 1.41 mV | 5.05 mV | 55.8 mV |
+| ss_cold | 0.09 mV | 4.25 mV | 70.2 mV |
+| ss_hot | 0.09 mV | 4.65 mV | 65.3 mV |
+| ff_hot | 0.09 mV | 5.35 mV | 31.8 mV |
+| sf_hot | 1.59 mV | 4.75 mV | 51.6 mV |
 
 The extracted amplifier is about 75% slower than its schematic and takes 1.8
 times its energy, because of the wiring on its integration nodes (about 20 fF
@@ -311,51 +320,55 @@ the runs started in the order snm, logic, decoder, which is the order of their
 first rows and neither the order of the benches nor that of the command line.
 Among the project's own rows, the planted-offset rows therefore come first.
 
-The table below comes from `.ci/run` on a fresh clone of the project, which
-took 61 minutes of wall time on 8 cores and gave the same results table as
-above. It was made before the planted-offset bench got its own short sequence.
-For its first minutes the amplifier's configuration ran beside the macro's, so
-10 runs shared the 8 cores and those runs' minutes overstate their CPU time a
-little. The function runs are the longest, at 25 to 30 minutes, and the
-function run with planted offsets at ss_cold started only after the other
-function runs, so it set the wall time.
+The table below comes from `.ci/run` on a fresh clone of the project beside
+it, with an empty HOME, which took 41.5 minutes (2492 s) of wall time on 8
+cores and printed the results table above. Every macro bench simulated the
+four extracted amplifiers. For its first minutes the amplifier's
+configuration ran beside the macro's, so 10 runs shared the 8 cores, and the
+minutes of runs that waited for a core include the wait.
 
 | Configuration | Bench | Corner | Runs | Minutes |
 |---|---|---|---|---|
-| sense_amp | offset | tt | 1 | 8.7 |
-| sense_amp | offset | ss_cold | 1 | 1.8 (stops, see pending) |
-| sense_amp | offset | ss_hot | 1 | 1.1 (stops, see pending) |
-| sense_amp | offset | ff_hot | 1 | 7.5 |
-| sense_amp | offset | sf_hot | 1 | 6.9 |
-| tatsensecal | function | tt | 1 | 26.2 |
-| tatsensecal | function | ss_cold | 1 | 29.5 |
-| tatsensecal | function | ss_hot | 1 | 24.9 |
-| tatsensecal | function | ff_hot | 1 | 25.2 |
-| tatsensecal | function | sf_hot | 1 | 24.9 |
-| tatsensecal | function_offsets | ss_cold | 1 | 25.5 |
-| tatsensecal | read | tt | 1 | 7.0 |
-| tatsensecal | read | ss_cold | 1 | 8.0 |
-| tatsensecal | read | ss_hot | 1 | 6.6 |
-| tatsensecal | read | ff_hot | 1 | 6.0 |
-| tatsensecal | read | sf_hot | 1 | 5.7 |
-| tatsensecal | offset, 20 samples and one run without | tt | 21 | 16.1 |
-| tatsensecal | offset, 20 samples and one run without | ss_cold | 21 | 14.7 |
-| tatsensecal | offset, 20 samples and one run without | ss_hot | 21 | 14.3 |
-| tatsensecal | offset, 20 samples and one run without | ff_hot | 21 | 13.1 |
-| tatsensecal | offset, 20 samples and one run without | sf_hot | 21 | 13.5 |
-| tatsensecal | decoder | tt | 1 | 5.0 |
-| tatsensecal | decoder | ss_cold | 1 | 5.7 |
-| tatsensecal | decoder | ss_hot | 1 | 5.2 |
-| tatsensecal | decoder | ff_hot | 1 | 4.3 |
-| tatsensecal | decoder | sf_hot | 1 | 4.0 |
-| tatsensecal | snm, 50 samples | tt | 50 | 0.6 |
-| tatsensecal | snm, 50 samples | ss_cold | 50 | 0.7 |
-| tatsensecal | snm, 50 samples | ss_hot | 50 | 0.7 |
-| tatsensecal | snm, 50 samples | ff_hot | 50 | 0.8 |
-| tatsensecal | snm, 50 samples | sf_hot | 50 | 0.7 |
-| tatsensecal | standby | tt, 27 C | 1 | 4.9 |
-| tatsensecal | standby | tt, 125 C | 1 | 4.5 |
-| all | | | 379 | 324.5 |
+| sense_amp | offset | ff_hot | 1 | 6.5 |
+| sense_amp | offset | sf_hot | 1 | 5.9 |
+| sense_amp | offset | ss_cold | 1 | 5.4 |
+| sense_amp | offset | ss_hot | 1 | 5.7 |
+| sense_amp | offset | tt | 1 | 6.3 |
+| tatsensecal | decoder | ff_hot | 1 | 4.4 |
+| tatsensecal | decoder | sf_hot | 1 | 4.9 |
+| tatsensecal | decoder | ss_cold | 1 | 5.4 |
+| tatsensecal | decoder | ss_hot | 1 | 4.3 |
+| tatsensecal | decoder | tt | 1 | 4.6 |
+| tatsensecal | function | ff_hot | 1 | 24.5 |
+| tatsensecal | function | sf_hot | 1 | 24.5 |
+| tatsensecal | function | ss_cold | 1 | 29.0 |
+| tatsensecal | function | ss_hot | 1 | 23.7 |
+| tatsensecal | function | tt | 1 | 25.4 |
+| tatsensecal | function_offsets | ss_cold | 1 | 6.4 |
+| tatsensecal | logic | tt | 1 | 0.0 |
+| tatsensecal | offset | ff_hot | 21 | 18.4 |
+| tatsensecal | offset | sf_hot | 21 | 16.6 |
+| tatsensecal | offset | ss_cold | 21 | 18.7 |
+| tatsensecal | offset | ss_hot | 21 | 18.7 |
+| tatsensecal | offset | tt | 21 | 18.9 |
+| tatsensecal | read | ff_hot | 1 | 6.4 |
+| tatsensecal | read | sf_hot | 1 | 6.1 |
+| tatsensecal | read | ss_cold | 1 | 8.2 |
+| tatsensecal | read | ss_hot | 1 | 6.4 |
+| tatsensecal | read | tt | 1 | 7.1 |
+| tatsensecal | snm | ff_hot | 50 | 0.7 |
+| tatsensecal | snm | sf_hot | 50 | 0.7 |
+| tatsensecal | snm | ss_cold | 50 | 0.7 |
+| tatsensecal | snm | ss_hot | 50 | 0.6 |
+| tatsensecal | snm | tt | 50 | 0.6 |
+| tatsensecal | standby | tt | 1 | 4.4 |
+| tatsensecal | standby | tt_temp_125 | 1 | 4.4 |
+| all | | | 379 | 324.4 |
+
+The function runs are the longest, at 23.7 to 29.0 minutes, and those at tt
+and ss_cold are above the budget of 25 CPU-minutes a corner. The macro's
+offset bench took 16.6 to 18.9 minutes a corner on the extracted amplifier,
+against 13.1 to 16.1 on the schematic.
 
 The crossing runs of `make crossings` (outside CI, one thread a run, up to
 five at a time) took 0.3 to 0.4 minutes a column run, 0.5 to 0.7 minutes for
@@ -380,9 +393,7 @@ Alone, the function runs at tt and ss_cold are inside the budget of 25
 CPU-minutes a corner, but not at the 20 minutes that would leave room for the
 extracted amplifiers. Every node that the function bench saves is read by
 `benches/check_function.py`, and its time steps stay as they are (see
-`doc/failures.rst`). The whole of `.ci/run` has not been repeated since the
-planted-offset bench was shortened, so its wall time against the 40-minute
-budget is not measured. Both budgets stand in the pending list.
+`doc/failures.rst`). Both budgets stand in the pending list.
 
 ## Notes
 
