@@ -10,7 +10,7 @@ xinput_n integrate_n INN tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as
 * The SE switch sits at the top, so the stack below it is already discharged when SE rises and the
 * integration starts without a dead time. A decision on either side opens its stop device, so the
 * integration nodes fall only about 1.2 V instead of to VSS.
-xtail tail SE switch_bottom VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ short gate keeps SE's load small; at 0.84 the stack held the tail to half the limit's current at ss_hot
+xtail tail SE switch_bottom VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.3528 pd=3.94 ps=3.78 $ short gate keeps SE's load small; at 0.84 the stack let the widened limit device raise the node slope only to two thirds of what it reaches with the stack at 1.68 (ss_hot, extracted)
 xstop_p switch_bottom sense_pb stop_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.3528 as=0.4872 pd=3.78 ps=3.94 $ opens when the INP side wins; as wide as the switch
 xstop_n stop_mid sense_nb limit_top VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ opens when the INN side wins; as wide as the switch
 xlimit limit_top VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gate at VDD without loading SE; three times the first width, so the integration nodes fall as fast with the drawn wiring on them as they did without it

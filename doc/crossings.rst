@@ -20,8 +20,9 @@ differential) is shown there for information.
 Every figure below comes from runs in which the macro's benches simulated the
 schematic of the sense amplifier, before its extracted netlist went into the
 macro, except the read at ff_hot_low, which was run again with the four drawn
-amplifiers (see the end of the read section). The other crossings have not
-been run again with the drawn amplifiers.
+amplifiers (see the end of the read section), though still with
+standard-threshold latch NMOS. The other crossings have not been run again
+with the drawn amplifiers.
 
 .. list-table:: Crossings
    :header-rows: 1

@@ -146,7 +146,9 @@ not when both are on, so the bits do not add. Each column now holds one bit,
 and bits 0 and 1 and the lone units of bits 2 and 3 stand over dummies whose
 plates are both on the node, in 11 columns instead of 8. The largest step is
 now 5.10 mV at tt, 5.45 mV at ff_hot and 4.60 mV at ss_hot (offset bench of
-the amplifier's configuration, extracted, runs without samples), and bit 4
+the amplifier's configuration, extracted, runs without samples, before the
+latch NMOS became low-threshold; 5.05, 5.35 and 4.65 mV after it, in
+.ci/run), and bit 4
 adds its full weight. Bit 0 still adds less than it should at ff_hot
 (code +3 gives 1.2 mV less than code +2), which the schematic does not show.
 The cause was not found.
@@ -165,6 +167,29 @@ latch NMOS at -40 C barely conducts. The latch resolved only as SE fell, at
 the clear devices, which share its diffusion, are now low-threshold devices.
 The same trial on the extracted netlist with them resolves 0.7 ns earlier,
 and DEC is set before SE falls.
+
+Sense bench stopped on the extracted netlist
+-------------------------------------------
+
+The sense bench measured the input pair's gm/Id by probing the device
+xsa0.xinput_p by name. The extracted netlist names its devices X0 to Xn, so
+the probe found nothing and the bench stopped after its other figures. The
+bench now probes only named nets and prints the integration node's slope in
+place of the pair's gm/Id and current. Those came last from a scratch copy of
+the old bench on the schematic.
+
+Layout rules missed while redrawing
+-----------------------------------
+
+Widening the latch NMOS pair to four fingers a side first gave poly spacing
+errors of 0.155 um (poly.2) between gate stubs of the NMOS and PMOS rows in
+the latch band's channel, because the new strip order put a stub beside the
+other row's gate contact. The order clear, latch_np, latch_nn, latch_nn,
+latch_np (and its mirror image) clears them. A dummy at the outer end tied
+to VSS left its gate floating, which LVS found. When the latch NMOS pair and
+its clear devices became low-threshold, the two strips' implants met the
+axis 0.38 um apart or less (lvtn.2). The script now merges low-threshold
+implants closer than that rule after drawing.
 
 Read energy with the drawn amplifiers
 -------------------------------------
@@ -454,8 +479,9 @@ enough, the detectors and the latch set the delay. The amplifier now has a
 limit device of 1.26/0.3, a tail switch and stop devices of 1.68/0.15,
 detectors of 4.0/0.35 and latch pairs of 1.68/0.15, drawn with the same
 script (the latch NMOS pair as four fingers a side, interdigitated across the
-axis). With the trim array of the next entry, its extracted netlist takes
-1085 ps from SE to OUT at tt, 1740 ps at ss_hot and 1627 ps at ss_cold with a
+axis). With the trim array of the next entry, and before the latch NMOS
+became low-threshold (see below), its extracted netlist takes 1085 ps from SE
+to OUT at tt, 1740 ps at ss_hot and 1627 ps at ss_cold with a
 40 mV split (sense bench, extracted), against 1623 ps for the earlier
 schematic at ss_hot. The offset bench on the extracted amplifier finishes at
 every corner. The macro's configuration now simulates the extracted amplifier
